@@ -17,43 +17,39 @@ CO   vesr 0 1u
 RESR vout vesr 20m
 
 * 30 mA from 1 ms after VIN is up, released, and applied again 300 us later
-* 1 us edges
+* 1 us edges; the second burst lasts 1 ms so that its end is settled
 .param tfirst   = 1110u
 .param trelease = 1410u
 .param tsecond  = 1710u
-.param tend     = 2010u
 RLOAD vout 0 r='3.3 / (1n + 30m*(time < tfirst ? 0 : time < tfirst + 1u ? (time - tfirst)/1u :
 + time < trelease ? 1 : time < trelease + 1u ? (trelease + 1u - time)/1u :
 + time < tsecond ? 0 : time < tsecond + 1u ? (time - tsecond)/1u : 1))'
 
 .control
 save v(vout) v(xdut.gate) v(xdut.xea.n1) v(xdut.xea.cx) v(xdut.xls.clg) v(xdut.xls.cmp)
-tran 0.1u 2010u 0 0.2u
+tran 0.1u 2710u 0 0.2u
 
-* settled 30 mA value at the end of each burst
-let vfirst = -1
-let vsecond = -1
+* settled 30 mA value at the end of the long burst, and the lowest VOUT
+* during each burst
+let vsettled = -1
 let vdip1 = -1
 let vdip2 = -1
-meas tran vfirst  avg v(vout) from=1380u to=1410u
-meas tran vsecond avg v(vout) from=1980u to=2010u
-meas tran vdip1   min v(vout) from=1110u to=1410u
-meas tran vdip2   min v(vout) from=1710u to=2010u
-if vfirst < 0 | vsecond < 0 | vdip1 < 0 | vdip2 < 0
+let vidle1 = -1
+let vidle2 = -1
+meas tran vsettled avg v(vout) from=2660u to=2710u
+meas tran vdip1    min v(vout) from=1110u to=1410u
+meas tran vdip2    min v(vout) from=1710u to=2710u
+meas tran vidle1   avg v(vout) from=1100u to=1110u
+meas tran vidle2   avg v(vout) from=1700u to=1710u
+if vsettled < 0 | vdip1 < 0 | vdip2 < 0 | vidle1 < 0 | vidle2 < 0
   echo "Error: a load-burst measure failed"
   quit 1
 end
 
-* idle level before each burst
-let vidle1 = -1
-let vidle2 = -1
-meas tran vidle1 avg v(vout) from=1100u to=1110u
-meas tran vidle2 avg v(vout) from=1700u to=1710u
-
-let dip1 = (vfirst - vdip1)*1000
-let dip2 = (vsecond - vdip2)*1000
-let over1 = (vidle1 - vfirst)*1000
-let over2 = (vidle2 - vsecond)*1000
+let dip1 = (vsettled - vdip1)*1000
+let dip2 = (vsettled - vdip2)*1000
+let over1 = (vidle1 - vsettled)*1000
+let over2 = (vidle2 - vsettled)*1000
 echo "burst_dip_mv = $&dip1"
 echo "burst_dip_mv = $&dip2"
 echo "burst_dip_startup_mv = $&dip1"

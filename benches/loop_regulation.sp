@@ -16,11 +16,14 @@ CO   vesr 0 1u
 RESR vout vesr 20m
 RL   vout 0 1e12
 
+* current pushed into VOUT, 0 A except in the sink run
+ISINK 0 vout dc 0
+
 * test current into the first-stage output, 0 A except in the C1 run
 ITEST 0 xdut.xea.n1 dc 0 ac 0
 
 .control
-save v(vout) v(xdut.gate) v(xdut.gea) i(v.xdut.vprg) v(xdut.xea.n1) v(xdut.xea.cx)
+save v(vout) v(xdut.gate) v(xdut.gea) i(v.xdut.vprg) v(xdut.xea.n1) v(xdut.xea.cx) v(xdut.fb) v(xdut.fba) i(v.xdut.vpfb)
 
 * loop gain at each load, none being 1 TOhm
 * The sweep starts at 1 mHz, because the output pole and the amplifier's
@@ -50,6 +53,25 @@ foreach load 0 100u 1m 10m 30m
   wrdata $file v(xdut.gea) v(xdut.gate) i(v.xdut.vprg)
   alter @i.xdut.iprg[acmag] = 0
 end
+
+* 100 uA pushed into VOUT with no load, so the pass is off and the
+* overshoot pull-down carries the loop; broken at the amplifier input,
+* which both the pass and the pull-down paths pass
+alter rl = 1e12
+alter isink dc = 100u
+op
+let vsink = v(vout)
+echo "vout_sink_v = $&vsink"
+alter @v.xdut.vpfb[acmag] = 1
+alter @i.xdut.ipfb[acmag] = 0
+ac dec 20 1m 1g
+wrdata sink.v.txt v(xdut.fb) v(xdut.fba) i(v.xdut.vpfb)
+alter @v.xdut.vpfb[acmag] = 0
+alter @i.xdut.ipfb[acmag] = 1
+ac dec 20 1m 1g
+wrdata sink.i.txt v(xdut.fb) v(xdut.fba) i(v.xdut.vpfb)
+alter @i.xdut.ipfb[acmag] = 0
+alter isink dc = 0
 
 * C1 and the Rz-Cc zero, no load
 * C1 is taken from the admittance at N1 at 3 MHz, less the Cc branch

@@ -1,7 +1,7 @@
 * ============================================================================
 * error_amp.spice : Miller two-stage error amplifier
 * ============================================================================
-.subckt error_amp VIN VSS VREF FB GATE IB
+.subckt error_amp VIN VSS VREF FB GATE IB VOUT
 
 * bias diode, 1 uA from the bias block
 XND   IB   IB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=4  l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58
@@ -18,16 +18,51 @@ XNB   N2   VREF TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8  as=5.8  p
 XPB   N2   N2   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=8  l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPA   N1   N2   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=8  l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* second stage, 6 uA
-* wide enough for a gate pole near 1.5 MHz against the 9 pF pass gate,
-* at the cost of 20 fF of the 70 fF in C1
-XP2   GATE N1   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* gate sink, a plain 6 uA mirror, so it can never sink more than its bias
-XNS   GATE IB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* second stage, 12 uA
+* XP2 is wide enough for a gate pole above 2 MHz against the 11 pF pass gate
+* at the cost of 20 fF of the 70 fF in C1, and 12 uA holds the 30 mA margin
+* at 55 degrees with the raised Rz
+XP2   GATE N1   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48  as=3.48  pd=24.58 ps=24.58
+XNS   GATE IB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * Miller compensation
-* Cc of 51 pF is over 700 times C1, and Rz of 1.25 MOhm puts the zero
-* near 2.5 kHz and sets the flat gain gm1*Rz above it
+* Cc of 51 pF is over 700 times C1. Rz of 1.9 MOhm puts the zero near
+* 1.7 kHz, well under the no-load crossover of about 4 kHz, which low
+* passives at 125 C bring down to 1.5 times the zero.
 XCC   CX   GATE sky130_fd_pr__cap_mim_m3_1 w=160 l=160
-XRZ   CX   N1   VSS sky130_fd_pr__res_high_po w=0.35 l=1250
+XRZ   CX   N1   VSS sky130_fd_pr__res_high_po w=0.35 l=1875
+
+* ----------------------------------------------------------------------------
+* Recovery from the rails
+* ----------------------------------------------------------------------------
+
+* pmos bias, 0.5 uA
+XNP   PB   IB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2   l=4 ad=0.58  as=0.58  pd=4.58   ps=4.58
+XPP   PB   PB   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=2   l=4 ad=0.58  as=0.58  pd=4.58   ps=4.58
+
+* second-stage copy, one sixth of XP2, about 2 uA in regulation
+XP3   D3   N1   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=2   l=1 ad=0.58  as=0.58  pd=4.58   ps=4.58
+XN3D  D3   D3   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2   l=4 ad=0.58  as=0.58  pd=4.58   ps=4.58
+XN3M  Y    D3   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2   l=4 ad=0.58  as=0.58  pd=4.58   ps=4.58
+XN3P  W    D3   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2   l=4 ad=0.58  as=0.58  pd=4.58   ps=4.58
+
+* sink boost, 24 times the part of 0.25 uA that XP3 no longer carries
+* It adds up to 6 uA only while XP2 is nearly off and the gate must fall,
+* so the sink stays within 1.5 times its bias and the clamp still
+* overrides it.
+XPY   Y    PB   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=1   l=4 ad=0.29  as=0.29  pd=2.58   ps=2.58
+XNYD  Y    Y    VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=4 ad=0.29  as=0.29  pd=2.58   ps=2.58
+XNBM  GATE Y    VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=24  l=4 ad=6.96  as=6.96  pd=48.58  ps=48.58
+
+* overshoot pull-down, 50 times what XP3 carries above 8 uA, at most 1 mA
+* XP3 runs at 4 times its regulation current only while FB is above VREF
+* and the gate is pulled to VIN. The threshold sits that high because
+* XP3's drain sits near a diode while XP2's sits at the gate, and at L 1
+* the copy reads up to twice high at the fast corner.
+XPW   W    PB   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=32  l=4 ad=9.28  as=9.28  pd=64.58  ps=64.58
+XPWD  W    W    VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=2   l=1 ad=0.58  as=0.58  pd=4.58   ps=4.58
+XPWM  DP   W    PL   VIN sky130_fd_pr__pfet_g5v0d10v5 w=2   l=1 ad=0.58  as=0.58  pd=4.58   ps=4.58
+XPLIM PL   PB   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=80  l=4 ad=23.2  as=23.2  pd=160.58 ps=160.58
+XNPD  DP   DP   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2   l=1 ad=0.58  as=0.58  pd=4.58   ps=4.58
+XNPO  VOUT DP   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29    as=29    pd=200.58 ps=200.58
 .ends error_amp

@@ -5,7 +5,7 @@
 
 * blocks
 XBIAS VINA VSS IBIAS IB_EA IB_LB IB_LS bias
-XEA   VINA VSS VREF FB GEA IB_EA error_amp
+XEA   VINA VSS VREF FBA GEA IB_EA VOUT error_amp
 XDIV  VOUT FB VSS divider
 XPASS VINP GATE VOUTP RDP pass_array
 XLB   VINA VSS VREF REXT IB_LB IRB limit_buffer
@@ -17,6 +17,8 @@ VPRG  GATE GEA  0
 IPRG  VSS  GEA  0
 VPLM  GATE GLS  0
 IPLM  VSS  GLS  0
+VPFB  FBA  FB   0
+IPFB  VSS  FB   0
 
 * replica and reference current probes, 0 V in operation
 VIRD  RDP  RDRAIN 0
@@ -29,7 +31,8 @@ RVINA  VIN  VINA  2
 RVOUT  VOUTP VOUT 0.15
 CVINP  VINP  VSS  2p
 CVOUTP VOUTP VSS  2p
-CGATE  GATE  VSS  1p
+* gate tree of the drawn array, about 3 mm of metal under the straps
+CGATE  GATE  VSS  2p
 CRD    RDRAIN VSS 0.1p
 CIREF  IREF  VSS  0.1p
 .ends lulldolimit

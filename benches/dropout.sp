@@ -1,7 +1,8 @@
-* dropout : dropout at 30 mA and replica drain error down the VIN sweep
+* dropout : dropout and replica drain error over a VIN ramp
 .include spice/lulldolimit.spice
 
-VIN   vin  0 {vdd}
+* DC at the corner's supply, then VIN ramped down from the top of its range
+VIN   vin  0 dc {vdd} pwl(0 5.5 1 5.5 201 3)
 VREFS vrefs 0 {vref}
 RREF  vrefs vref 10k
 IBS   0 ibias {ibias}
@@ -17,21 +18,31 @@ RL   vout 0 110
 
 .control
 save v(vin) v(vout) v(xdut.voutp) v(xdut.rdrain) v(xdut.xls.cmp) v(xdut.vina) v(xdut.xls.clg)
-* the corner's own supply first, then VIN from the top of its range down
 op
 echo "vout_vdd_v = $&v(vout)"
-dc vin 5.5 3 -10m
+
+* VIN falls at 12.5 mV/s, so each step starts from the last solution and the
+* figures read as those of a DC sweep, which would run a gmin ladder at every
+* point. A 20 ms ramp read 0.5 mV low on dropout and coupled tens of mV onto
+* the clamp gate through its Miller capacitor.
+tran 200m 201 0 200m
 
 * dropout point, VOUT 2% below its value at 5 V
-meas dc vnominal find v(vout) at=5
+let vnominal = -1
+let vin_drop = -1
+meas tran vnominal find v(vout) when v(vin)=5 fall=1
 let vlow = 0.98*vnominal
-meas dc vin_drop when v(vout)=$&vlow fall=1
+meas tran vin_drop find v(vin) when v(vout)=$&vlow fall=1
+if vnominal < 0 | vin_drop < 0
+  echo "error: dropout point not found"
+  quit 1
+end
 let dropout = (vin_drop - vlow)*1000
 echo "vout_5v_v = $&vnominal"
 echo "dropout_mv = $&dropout"
 
 * replica drain against the pass drain, 5.5 V down to the dropout point
-* one step past the point is kept, so the point itself is always covered
+* 10 mV past the point is kept, so the point itself is always covered
 let inside = v(vin) ge (vin_drop - 10m)
 let error = (v(xdut.rdrain) - v(xdut.voutp))*1000*inside
 let error_high = vecmax(error)

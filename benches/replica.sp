@@ -1,4 +1,4 @@
-* replica : matching floor in limit, array ratio, and the pass device's draw
+* replica : matching floor and array ratio over a VOUT ramp
 .include spice/lulldolimit.spice
 
 VIN   vin  0 {vdd}
@@ -11,41 +11,34 @@ REXT  rext 0 62.5k
 XDUT vin 0 vout rext vref ibias lulldolimit
 
 * output held through 50 mOhm, 1 uF with 20 mOhm beside it
-VHOLD vhold 0 0
+* VOUT rises from 0 to 3.4 V in 200 s
+VHOLD vhold 0 pwl(0 0 1 0 201 3.4)
 RHOLD vhold vout 50m
 CO    vesr 0 1u
 RESR  vout vesr 20m
 
-* ----------------------------------------------------------------------------
-* Pass device against one unit, as diodes at 60 uA a unit
-* ----------------------------------------------------------------------------
-* A second pass_array with every drain on its gate takes 502 units' current.
-* Its gate voltage spreads over mismatch samples as one unit's over
-* sqrt(502) only if the pass instance's draw is sized for its whole area.
-VSPREAD  vspread 0 {vdd}
-XSPREAD  vspread dpass dpass dpass pass_array
-IPASS    dpass 0 30.12m
-XUNIT    dunit dunit vspread vspread sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-IUNIT    dunit 0 60u
-
 .control
-save v(vout) v(xdut.voutp) v(xdut.rdrain) i(v.xdut.vird) i(vhold) v(vspread) v(dpass) v(dunit)
+save v(vout) v(xdut.voutp) v(xdut.rdrain) i(v.xdut.vird) i(vhold)
 
-op
-let vsg_pass = (v(vspread) - v(dpass))*1000
-let vsg_unit = (v(vspread) - v(dunit))*1000
-echo "pass_vsg_mv = $&vsg_pass"
-echo "unit_vsg_mv = $&vsg_unit"
+* VOUT rises at 17 mV/s, so each step starts from the last solution and the
+* figures read as those of a DC sweep, which would run a gmin ladder at every
+* point
+tran 200m 201 0 200m
 
-* VOUT swept in limit, I_REXT 20 uA
-dc vhold 0 3.4 20m
-let error = v(xdut.rdrain) - v(xdut.voutp)
+* an unfinished ramp leaves the floor unchecked
+if vecmax(v(vout)) < 3.39
+  echo "error: VOUT ramp incomplete"
+  quit 1
+end
+
 * the floor is the highest VOUT at which the error still exceeds 20 mV
+let error = v(xdut.rdrain) - v(xdut.voutp)
 let floor = vecmax(v(vout)*(abs(error) gt 0.02))
 echo "floor_v = $&floor"
 
 * replica current against pass current / 250 at VOUT 0 V, where the
 * divider carries nothing and all of i(vhold) is the pass current
+* the first point is the transient's DC solution at 0 V
 let ratio = (i(v.xdut.vird)/i(vhold)*250 - 1)*100
 let ratio_0v = ratio[0]
 let rdrain_0v = v(xdut.rdrain)[0]

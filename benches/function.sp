@@ -18,6 +18,9 @@ CO   vesr 0 1u
 RESR vout vesr 20m
 RL   vout 0 110
 * output short to VSS for 200 us, 1 us edges
+* Gear integration, because the 70 ns output time constant against the
+* short's edges makes the trapezoidal rule ring VOUT below ground.
+.options method=gear
 RSH  vout 0 r='time < 599u ? 1e9 : time < 600u ? 1e9*exp((599u-time)/1u*23) + 0.05 : time < 800u ? 0.05 : time < 801u ? 0.05*exp((time-800u)/1u*23.7) : 1e9'
 
 .control
@@ -35,6 +38,17 @@ echo "vout_error_pct = $&e1"
 echo "vout_error_pct = $&e2"
 echo "startup_us = $&su"
 echo "short_ma = $&ish"
+
+* lowest VOUT over the short's falling edge, where only resistors and
+* capacitors hold it
+let vedge = -1
+meas tran vedge min v(vout) from=599.7u to=600.6u
+if vedge = -1
+  echo "Error: no VOUT over the short's edge"
+  quit 1
+end
+let vedge_mv = vedge*1000
+echo "vout_short_edge_mv = $&vedge_mv"
 wrdata function.txt v(vout) v(xdut.gate) v(xdut.xls.cmp) v(xdut.xls.clg) v(rext)
 .endc
 .end

@@ -6,7 +6,7 @@ CONFIG  := signoff/lulldolimit.toml
 PYTHON  ?= python3
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: typical test unit signoff pending plots clean
+.PHONY: typical test unit signoff pending plots crossings clean
 
 # ----------------------------------------------------------------------------
 # Main job: the whole regulator at the typical corner
@@ -45,6 +45,21 @@ plots:
 	$(SIM) function --corner tt --samples 0 > /dev/null
 	$(SIM) limit --corner tt --samples 0 > /dev/null
 	$(PYTHON) doc/plots.py build/signoff doc
+
+# ----------------------------------------------------------------------------
+# Corner crossings, outside CI
+# ----------------------------------------------------------------------------
+
+# A missed row still lets the record be written, and the target then fails.
+CROSSINGS     := build/crossings.toml
+CROSSINGS_OUT := build/signoff/crossings
+
+crossings:
+	rm -rf $(CROSSINGS_OUT)
+	@status=0; \
+	$(PYTHON) scripts/crossings.py $(CROSSINGS) --run $(CROSSINGS_OUT) || status=$$?; \
+	$(PYTHON) doc/crossings_tables.py $(CROSSINGS) $(CROSSINGS_OUT) doc/crossings.rst || exit 1; \
+	exit $$status
 
 clean:
 	rm -rf build

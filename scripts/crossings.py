@@ -1,0 +1,221 @@
+#!/usr/bin/env python3
+# ============================================================================
+# crossings.py : corner-crossing configuration from the sign-off files
+# ============================================================================
+"""Corner crossings: writes their configuration and runs their benches."""
+
+import argparse
+import json
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "signoff/lulldolimit.toml"
+
+# ----------------------------------------------------------------------------
+# Crossings
+# ----------------------------------------------------------------------------
+
+# name, process, temp, vdd, passives (None is typical)
+CROSSINGS = [
+    ("ss_cold_low",  "ss", -40, 3.7, "low"),
+    ("ff_hot_high",  "ff", 125, 3.7, "high"),
+    ("sf_cold_3v7",  "sf", -40, 3.7, None),
+    ("sf_cold_5v5",  "sf", -40, 5.5, None),
+    ("sf_hot_3v7",   "sf", 125, 3.7, None),
+    ("sf_hot_5v5",   "sf", 125, 5.5, None),
+    ("fs_cold_3v7",  "fs", -40, 3.7, None),
+    ("fs_cold_5v5",  "fs", -40, 5.5, None),
+    ("fs_hot_3v7",   "fs", 125, 3.7, None),
+    ("fs_hot_5v5",   "fs", 125, 5.5, None),
+]
+
+# two crossings at once, two simulations each
+PARALLEL_CROSSINGS = 2
+JOBS_PER_CROSSING  = 2
+
+# shortest bench of each block, and the whole limit path
+BENCHES = [
+    "quiescent", "loop_regulation", "load_burst", "dropout", "pin",
+    "loop_buffer", "replica", "loop_limit", "loop_replica", "limit",
+]
+
+
+# ----------------------------------------------------------------------------
+# Reading the sign-off files
+# ----------------------------------------------------------------------------
+
+def load(path=CONFIG):
+    """The own configuration and the locked file that it includes."""
+    own = tomllib.loads((ROOT / path).read_text())
+    locked = tomllib.loads((ROOT / own["include"]).read_text())
+    return own, locked
+
+
+def corner_params(locked):
+    params = [corner.get("params", {}) for corner in locked["corner"]]
+    if any(p != params[0] for p in params):
+        raise SystemExit("crossings: the locked corners differ in params")
+    return params[0]
+
+
+def corners(locked):
+    params = corner_params(locked)
+    out = []
+    for name, process, temp, vdd, passives in CROSSINGS:
+        corner = {"name": name, "process": process, "vdd": vdd, "temp": temp}
+        if passives:
+            corner["res"] = passives
+            corner["cap"] = passives
+        corner["params"] = params
+        out.append(corner)
+    return out
+
+
+def crossing_row(row):
+    """A row as it is judged at the crossings, or None when it has no bench here.
+
+    Every crossing carries its own supply, so an `at` of vdd goes. A row bound
+    to fewer corners is kept as a stretch row, printed but not gating. A row
+    with a statistic over samples is printed with no bounds, because one run
+    gives the figure itself and not its spread.
+    """
+    bench = row["figure"].split(".")[0]
+    if bench not in BENCHES:
+        return None
+    row = dict(row)
+    at = {key: value for key, value in row.pop("at", {}).items() if key != "vdd"}
+    if at:
+        row["at"] = at
+    row.pop("samples", None)
+    if row.pop("corners", None) is not None:
+        row.pop("reason", None)
+        row["stretch"] = True
+    if row.pop("statistic", None) is not None:
+        row.pop("min", None)
+        row.pop("max", None)
+        row["stretch"] = True
+    return row
+
+
+def rows(own, locked):
+    """Rows of both files at the crossings, each with its source row.
+
+    Mismatch rows that become equal to a plain row once their samples go are
+    left out.
+    """
+    out = []
+    seen = set()
+    for source in locked.get("spec", []) + own.get("spec", []):
+        row = crossing_row(source)
+        if row is None:
+            continue
+        key = json.dumps({k: v for k, v in row.items() if k not in ("name", "about")}, sort_keys=True)
+        if key in seen:
+            continue
+        seen.add(key)
+        out.append((row, source))
+    return out
+
+
+# ----------------------------------------------------------------------------
+# Writing TOML
+# ----------------------------------------------------------------------------
+
+def value(item):
+    if isinstance(item, bool):
+        return "true" if item else "false"
+    if isinstance(item, (int, float)):
+        return repr(item)
+    if isinstance(item, str):
+        return json.dumps(item)
+    if isinstance(item, list):
+        return "[" + ", ".join(value(v) for v in item) + "]"
+    if isinstance(item, dict):
+        return "{" + ", ".join(f"{k} = {value(v)}" for k, v in item.items()) + "}"
+    raise TypeError(f"crossings: no TOML form for {item!r}")
+
+
+def table(lines, header, entries):
+    lines.append(header)
+    width = max(len(key) for key in entries)
+    for key, item in entries.items():
+        lines.append(f"{key:<{width}} = {value(item)}")
+    lines.append("")
+
+
+def configuration(own, locked):
+    lines = [
+        f"# Generated by scripts/crossings.py from {CONFIG} and",
+        f"# {own['include']}, and remade by make crossings.",
+        "",
+        f"kind = {value(locked['kind'])}",
+        f"kit  = {value(locked['kit'])}",
+        f"name = \"crossings\"",
+        "",
+    ]
+    table(lines, "[models]", locked["models"])
+    table(lines, "[library]", own["library"])
+    table(lines, "[spice]", own["spice"])
+
+    for corner in corners(locked):
+        table(lines, "[[corner]]", corner)
+
+    names = {bench["name"]: bench for bench in own["bench"]}
+    missing = [name for name in BENCHES if name not in names]
+    if missing:
+        raise SystemExit(f"crossings: no bench {', '.join(missing)} in {CONFIG}")
+    for bench in own["bench"]:
+        table(lines, "[[bench]]", bench)
+
+    for row, _ in rows(own, locked):
+        table(lines, "[[spec]]", row)
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Running
+# ----------------------------------------------------------------------------
+
+def simulate(config, out, corner):
+    """One crossing, every bench, judged by signoff sim; its output goes to CORNER.log."""
+    command = ["signoff", "sim", str(config), *BENCHES, "--corner", corner,
+               "-j", str(JOBS_PER_CROSSING), "--out", str(out / corner)]
+    with open(out / f"{corner}.log", "w") as log:
+        code = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT).returncode
+    lines = (out / f"{corner}.log").read_text().splitlines()
+    print(f"{corner:<12} exit {code}  {lines[-1] if lines else 'no output'}", flush=True)
+    return code
+
+
+def run(config, out, names):
+    out.mkdir(parents=True, exist_ok=True)
+    start = time.monotonic()
+    with ThreadPoolExecutor(max_workers=PARALLEL_CROSSINGS) as pool:
+        codes = list(pool.map(lambda name: simulate(config, out, name), names))
+    minutes = (time.monotonic() - start) / 60
+    print(f"crossings: {len(names)} crossings in {minutes:.1f} min, {sum(c != 0 for c in codes)} with a miss or a failed run")
+    return 0 if all(code == 0 for code in codes) else 1
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("config", help="configuration to write")
+    parser.add_argument("--run", metavar="OUT", help="then run every crossing, each in OUT/CORNER")
+    args = parser.parse_args()
+
+    own, locked = load()
+    config = Path(args.config)
+    config.parent.mkdir(parents=True, exist_ok=True)
+    config.write_text(configuration(own, locked))
+    if not args.run:
+        return 0
+    return run(config, Path(args.run), [corner["name"] for corner in corners(locked)])
+
+
+if __name__ == "__main__":
+    sys.exit(main())

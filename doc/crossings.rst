@@ -131,16 +131,17 @@ The next table gives each row of the quiescent bench at every crossing.
 Crossing     quiescent (uA)
 ===========  =================
 Limit        max 150 (tt only)
-ss_cold_low  120.3
-ff_hot_high  100.7
-sf_cold_3v7  110.11
-sf_cold_5v5  111.87
-sf_hot_3v7   106.93
-sf_hot_5v5   108.57
-fs_cold_3v7  111.18
-fs_cold_5v5  113.23
-fs_hot_3v7   107.48
-fs_hot_5v5   109.51
+ss_cold_low  134.66
+ss_hot_low   129.85
+ff_hot_high  114.42
+sf_cold_3v7  123.56
+sf_cold_5v5  127.1
+sf_hot_3v7   119.96
+sf_hot_5v5   123.43
+fs_cold_3v7  126.22
+fs_cold_5v5  130.39
+fs_hot_3v7   121.78
+fs_hot_5v5   125.91
 ===========  =================
 
 Row quiescent binds at tt only, so it is printed here and gates nothing.
@@ -150,42 +151,44 @@ Row quiescent binds at tt only, so it is printed here and gates nothing.
 
 The next table gives each row of the loop_regulation bench at every crossing.
 
-===========  ===================  ================
-Crossing     pm_regulation (deg)  pm_no_load (deg)
-===========  ===================  ================
-Limit        min 45               min 45
-ss_cold_low  74.82                64.24
-ff_hot_high  77.91                59.38
-sf_cold_3v7  71.64                69.73
-sf_cold_5v5  62.86                70.08
-sf_hot_3v7   73.16                53.28
-sf_hot_5v5   70.9                 53.73
-fs_cold_3v7  71.02                70.46
-fs_cold_5v5  61.42                70.88
-fs_hot_3v7   73.56                53.84
-fs_hot_5v5   69.51                54.47
-===========  ===================  ================
+===========  ===================  ================  =============
+Crossing     pm_regulation (deg)  pm_no_load (deg)  pm_sink (deg)
+===========  ===================  ================  =============
+Limit        min 45               min 45            min 45
+ss_cold_low  66.02                76.84             76.25
+ss_hot_low   77.16                63.36             69.29
+ff_hot_high  70.71                73.64             79.78
+sf_cold_3v7  61.45                80.04             80.15
+sf_cold_5v5  50.32                80.17             80.59
+sf_hot_3v7   74.59                69.01             74.52
+sf_hot_5v5   62.14                69.26             75.44
+fs_cold_3v7  60.21                80.42             81.14
+fs_cold_5v5  48.98                80.57             80.32
+fs_hot_3v7   74.07                69.41             76.14
+fs_hot_5v5   60.54                69.75             76.76
+===========  ===================  ================  =============
 
 4.3 load_burst (error_amp and divider)
 -------------------------------------------------------------------------------
 
-No row judges the load_burst bench. The next table gives the figures that it
-printed at each crossing, for reference.
+The next table gives each row of the load_burst bench at every crossing.
 
-===========  ====================  ====================  ==========================  ==========================
-Crossing     burst_dip_startup_mv  burst_dip_release_mv  idle_above_30ma_startup_mv  idle_above_30ma_release_mv
-===========  ====================  ====================  ==========================  ==========================
-ss_cold_low  647.75                584.6                 2.231                       2.267
-ff_hot_high  1031                  967.23                11.909                      19.459
-sf_cold_3v7  686.31                426.33                0.394                       2.699
-sf_cold_5v5  613.15                43.11                 -2.299                      0.678
-sf_hot_3v7   982.99                931.37                21.481                      24.148
-sf_hot_5v5   943.96                796.74                19.451                      14.367
-fs_cold_3v7  700.31                540.69                -6.315                      1.609
-fs_cold_5v5  507.95                38.515                -7.995                      -0.13
-fs_hot_3v7   1031                  982.2                 13.049                      22.271
-fs_hot_5v5   927.57                832.32                11.228                      13.628
-===========  ====================  ====================  ==========================  ==========================
+===========  ==============
+Crossing     burst_dip (mV)
+===========  ==============
+Limit        max 100
+ss_cold_low  24.972
+ss_hot_low   59.022
+ff_hot_high  39.714
+sf_cold_3v7  17.756
+sf_cold_5v5  14.308
+sf_hot_3v7   53.07
+sf_hot_5v5   44.433
+fs_cold_3v7  15.342
+fs_cold_5v5  12.791
+fs_hot_3v7   44.931
+fs_hot_5v5   39.193
+===========  ==============
 
 4.4 dropout (pass_array)
 -------------------------------------------------------------------------------
@@ -196,16 +199,17 @@ The next table gives each row of the dropout bench at every crossing.
 Crossing     dropout (mV)           rdrain_error (mV)
 ===========  =====================  =================
 Limit        max 300 (ss_hot only)  -20 to 20
-ss_cold_low  94.288                 0.42407
-ff_hot_high  135.4                  1.0281
-sf_cold_3v7  94.977                 0.38195
-sf_cold_5v5  94.977                 0.38195
-sf_hot_3v7   145.3                  1.0264
-sf_hot_5v5   145.3                  1.0264
-fs_cold_3v7  87.281                 0.43612
-fs_cold_5v5  87.281                 0.43612
-fs_hot_3v7   134.98                 1.0611
-fs_hot_5v5   134.98                 1.0611
+ss_cold_low  94.285                 0.42413
+ss_hot_low   144.74                 1.0583
+ff_hot_high  135.41                 1.0284
+sf_cold_3v7  94.981                 0.38199
+sf_cold_5v5  94.981                 0.38199
+sf_hot_3v7   145.3                  1.0267
+sf_hot_5v5   145.3                  1.0267
+fs_cold_3v7  87.285                 0.43618
+fs_cold_5v5  87.285                 0.43618
+fs_hot_3v7   134.99                 1.0614
+fs_hot_5v5   134.99                 1.0614
 ===========  =====================  =================
 
 Row dropout binds at ss_hot only, so it is printed here and gates nothing.
@@ -219,16 +223,17 @@ The next table gives each row of the pin bench at every crossing.
 Crossing     pin_error (mV)
 ===========  ==============
 Limit        -15 to 15
-ss_cold_low  0.29442
+ss_cold_low  0.29438
+ss_hot_low   1.1668
 ff_hot_high  1.4483
-sf_cold_3v7  0.38169
-sf_cold_5v5  3.2123
+sf_cold_3v7  0.38165
+sf_cold_5v5  3.2122
 sf_hot_3v7   1.2923
-sf_hot_5v5   4.8068
-fs_cold_3v7  0.42396
-fs_cold_5v5  3.597
+sf_hot_5v5   4.8067
+fs_cold_3v7  0.42391
+fs_cold_5v5  3.5969
 fs_hot_3v7   1.3263
-fs_hot_5v5   5.3193
+fs_hot_5v5   5.3192
 ===========  ==============
 
 4.6 loop_buffer (limit_buffer)
@@ -241,6 +246,7 @@ Crossing     pm_buffer (deg)
 ===========  ===============
 Limit        min 45
 ss_cold_low  61.88
+ss_hot_low   61.16
 ff_hot_high  65.2
 sf_cold_3v7  63.24
 sf_cold_5v5  62.71
@@ -257,25 +263,22 @@ fs_hot_5v5   63.3
 
 The next table gives each row of the replica bench at every crossing.
 
-===========  ==================  ==============
-Crossing     matching_floor (V)  pass_draw (mV)
-===========  ==================  ==============
-Limit        max 1               none (tt only)
-ss_cold_low  0.94311             1687.5
-ff_hot_high  0.68309             1465.3
-sf_cold_3v7  0.8431              1728.1
-sf_cold_5v5  0.82311             1728.1
-sf_hot_3v7   0.64309             1611.5
-sf_hot_5v5   0.6231              1611.5
-fs_cold_3v7  0.96311             1543
-fs_cold_5v5  0.94312             1543
-fs_hot_3v7   0.7831              1427.1
-fs_hot_5v5   0.74311             1427.1
-===========  ==================  ==============
-
-Row pass_draw binds at tt only, so it is printed here and gates nothing. Row
-pass_draw limits the sigma over 30 mismatch samples, so one run per crossing
-prints the figure with no bound.
+===========  ==================
+Crossing     matching_floor (V)
+===========  ==================
+Limit        max 1
+ss_cold_low  0.95001
+ss_hot_low   0.7562
+ff_hot_high  0.68819
+sf_cold_3v7  0.8548
+sf_cold_5v5  0.84121
+sf_hot_3v7   0.65759
+sf_hot_5v5   0.627
+fs_cold_3v7  0.98061
+fs_cold_5v5  0.96022
+fs_hot_3v7   0.7868
+fs_hot_5v5   0.74941
+===========  ==================
 
 4.8 loop_limit (limit_sense)
 -------------------------------------------------------------------------------
@@ -286,16 +289,17 @@ The next table gives each row of the loop_limit bench at every crossing.
 Crossing     pm_limit (deg)  pm_limit_short_20u (deg)
 ===========  ==============  ========================
 Limit        min 45          min 45
-ss_cold_low  72.81           74.95
-ff_hot_high  72.61           78.52
-sf_cold_3v7  71.77           75.1
-sf_cold_5v5  73.2            74.52
-sf_hot_3v7   68.83           74.8
-sf_hot_5v5   70.67           73.12
-fs_cold_3v7  77.46           79.49
-fs_cold_5v5  78.68           78.68
-fs_hot_3v7   72.85           78.16
-fs_hot_5v5   74.76           76.25
+ss_cold_low  79.33           80.69
+ss_hot_low   75.11           79.69
+ff_hot_high  78.42           83.52
+sf_cold_3v7  79.47           81.88
+sf_cold_5v5  81.23           81.56
+sf_hot_3v7   74.72           79.92
+sf_hot_5v5   77.05           78.65
+fs_cold_3v7  83.66           84.88
+fs_cold_5v5  84.16           84.39
+fs_hot_3v7   77.9            82.48
+fs_hot_5v5   80.29           81.04
 ===========  ==============  ========================
 
 4.9 loop_replica (limit_sense)
@@ -307,16 +311,17 @@ The next table gives each row of the loop_replica bench at every crossing.
 Crossing     pm_replica (deg)  pm_replica_no_load (deg)
 ===========  ================  ========================
 Limit        min 45            min 45
-ss_cold_low  91.21             94.06
-ff_hot_high  89.79             94.01
-sf_cold_3v7  94.66             100.68
-sf_cold_5v5  95.79             103.66
-sf_hot_3v7   85.63             89.5
-sf_hot_5v5   85.88             91.52
-fs_cold_3v7  96.93             100.88
-fs_cold_5v5  98.19             103.93
-fs_hot_3v7   87.5              89.62
-fs_hot_5v5   87.83             91.77
+ss_cold_low  91.86             94.06
+ss_hot_low   84.17             85.18
+ff_hot_high  90.52             94.01
+sf_cold_3v7  95.61             100.68
+sf_cold_5v5  96.81             103.66
+sf_hot_3v7   86.36             89.5
+sf_hot_5v5   86.7              91.52
+fs_cold_3v7  97.6              100.88
+fs_cold_5v5  98.94             103.93
+fs_hot_3v7   88.04             89.62
+fs_hot_5v5   88.46             91.77
 ===========  ================  ========================
 
 4.10 limit (the whole limit path)
@@ -328,16 +333,17 @@ The next table gives each row of the limit bench at every crossing.
 Crossing     isc_10u (mA)    isc_20u (mA)    isc_open (mA)  isc_10u_tight (mA)  isc_20u_tight (mA)  isc_15u_spread  isc_linearity (%)  isc_pin_short (mA)
 ===========  ==============  ==============  =============  ==================  ==================  ==============  =================  ==================
 Limit        28.05 to 37.95  53.55 to 72.45  1.5 to 8       30.36 to 35.64      57.96 to 68.04      none            none               80 to 110
-ss_cold_low  33.789          63.963          3.6196         33.789              63.963              48.867          0.014015           82.278
-ff_hot_high  33.19           63.136          3.2779         33.19               63.136              48.153          0.017309           83.088
-sf_cold_3v7  33.435          63.514          3.3503         33.435              63.514              48.467          0.016098           80.813
-sf_cold_5v5  33.901          64.005          3.4613         33.901              64.005              48.974          0.15228            88.701
-sf_hot_3v7   33.138          63.033          3.2683         33.138              63.033              48.076          0.013846           82.693
-sf_hot_5v5   33.393          63.17           3.3287         33.393              63.17               48.298          0.13368            89.347
-fs_cold_3v7  33.841          64.06           3.626          33.841              64.06               48.942          0.015458           82.964
-fs_cold_5v5  34.303          64.512          3.7474         34.303              64.512              49.428          0.15612            91.694
-fs_hot_3v7   33.436          63.506          3.4354         33.436              63.506              48.456          0.030706           84.427
-fs_hot_5v5   33.686          63.587          3.502          33.686              63.587              48.652          0.13038            91.906
+ss_cold_low  33.792          63.967          3.6226         33.792              63.967              48.871          0.014011           82.282
+ss_hot_low   33.396          63.417          3.433          33.396              63.417              48.393          0.026309           84.073
+ff_hot_high  33.193          63.139          3.2803         33.193              63.139              48.156          0.017403           83.092
+sf_cold_3v7  33.437          63.516          3.3523         33.437              63.516              48.47           0.016069           80.815
+sf_cold_5v5  33.906          64.01           3.4654         33.906              64.01               48.978          0.15231            88.706
+sf_hot_3v7   33.141          63.036          3.2707         33.141              63.036              48.079          0.01387            82.697
+sf_hot_5v5   33.401          63.179          3.3353         33.401              63.179              48.307          0.13365            89.357
+fs_cold_3v7  33.844          64.064          3.6286         33.844              64.064              48.945          0.015436           82.967
+fs_cold_5v5  34.309          64.519          3.7534         34.309              64.519              49.435          0.1561             91.7
+fs_hot_3v7   33.44           63.51           3.4385         33.44               63.51               48.461          0.030701           84.432
+fs_hot_5v5   33.697          63.599          3.5113         33.697              63.599              48.663          0.13038            91.919
 ===========  ==============  ==============  =============  ==================  ==================  ==============  =================  ==================
 
 Row isc_10u_tight is a stretch row and gates nothing. Row isc_20u_tight is a
@@ -354,27 +360,28 @@ crossings at which signoff judged it missed.
 ========================  ===============  =====================  ========  ========  =========
 Row                       Bench            Limit                  Least     Greatest  Missed at
 ========================  ===============  =====================  ========  ========  =========
-quiescent (uA)            quiescent        max 150 (tt only)      100.7     120.3     none
-pm_regulation (deg)       loop_regulation  min 45                 61.42     85        none
-pm_no_load (deg)          loop_regulation  min 45                 53.28     70.88     none
-dropout (mV)              dropout          max 300 (ss_hot only)  87.281    145.3     none
-rdrain_error (mV)         dropout          -20 to 20              0.38195   1.0611    none
-pin_error (mV)            pin              -15 to 15              0.084706  5.3193    none
-pm_buffer (deg)           loop_buffer      min 45                 61.88     86.66     none
-matching_floor (V)        replica          max 1                  0.6231    0.96311   none
-pass_draw (mV)            replica          none (tt only)         1427.1    1728.1    none
-pm_limit (deg)            loop_limit       min 45                 68.83     90.46     none
-pm_limit_short_20u (deg)  loop_limit       min 45                 73.12     79.49     none
-pm_replica (deg)          loop_replica     min 45                 85.63     121.53    none
-pm_replica_no_load (deg)  loop_replica     min 45                 89.5      103.93    none
-isc_10u (mA)              limit            28.05 to 37.95         33.138    34.303    none
-isc_20u (mA)              limit            53.55 to 72.45         63.033    64.512    none
-isc_open (mA)             limit            1.5 to 8               3.2683    3.7474    none
-isc_10u_tight (mA)        limit            30.36 to 35.64         33.138    34.303    none
-isc_20u_tight (mA)        limit            57.96 to 68.04         63.033    64.512    none
-isc_15u_spread            limit            none                   48.076    49.428    none
-isc_linearity (%)         limit            none                   0.013846  0.15612   none
-isc_pin_short (mA)        limit            80 to 110              80.813    92.08     none
+quiescent (uA)            quiescent        max 150 (tt only)      114.42    134.66    none
+pm_regulation (deg)       loop_regulation  min 45                 48.98     85.34     none
+pm_no_load (deg)          loop_regulation  min 45                 63.36     80.57     none
+pm_sink (deg)             loop_regulation  min 45                 69.29     81.14     none
+burst_dip (mV)            load_burst       max 100                12.525    59.022    none
+dropout (mV)              dropout          max 300 (ss_hot only)  87.285    145.3     none
+rdrain_error (mV)         dropout          -20 to 20              0.38199   1.0614    none
+pin_error (mV)            pin              -15 to 15              0.084664  5.3192    none
+pm_buffer (deg)           loop_buffer      min 45                 61.16     86.66     none
+matching_floor (V)        replica          max 1                  0.627     0.98061   none
+pm_limit (deg)            loop_limit       min 45                 74.72     92.93     none
+pm_limit_short_20u (deg)  loop_limit       min 45                 78.65     84.88     none
+pm_replica (deg)          loop_replica     min 45                 84.17     121.53    none
+pm_replica_no_load (deg)  loop_replica     min 45                 85.18     103.93    none
+isc_10u (mA)              limit            28.05 to 37.95         33.141    34.309    none
+isc_20u (mA)              limit            53.55 to 72.45         63.036    64.519    none
+isc_open (mA)             limit            1.5 to 8               3.2707    3.7534    none
+isc_10u_tight (mA)        limit            30.36 to 35.64         33.141    34.309    none
+isc_20u_tight (mA)        limit            57.96 to 68.04         63.036    64.519    none
+isc_15u_spread            limit            none                   48.079    49.435    none
+isc_linearity (%)         limit            none                   0.01387   0.1561    none
+isc_pin_short (mA)        limit            80 to 110              80.815    92.093    none
 ========================  ===============  =====================  ========  ========  =========
 
 No row was judged missed at any crossing.

@@ -158,3 +158,101 @@ With the own row isc_pin_short bounded from below at 80 mA, as planned, the
 limit with the pin shorted was 79.8 mA at ff_cold and 3.7 V. XPC was widened
 from 180 to 184 um, which gives 81.6 mA there and at most 91.0 mA at any
 corner.
+
+6 Recovery from the rails
+===============================================================================
+
+6.1 Brown-out on a load after start-up or a release
+---------------------------------------------------
+
+A 30 mA load applied 1 ms after VIN came up with no load pulled VOUT 812 mV
+below its settled value at tt, and 673 mV when it followed a release by
+300 us (load_burst bench, schematic, tt). The 1 to 30 mA load step never
+showed it, because at 1 mA the pass stays on. After an overshoot the
+divider's 50 uA bleeds the 1 uF slowly, and the error amplifier holds the
+pass gate at VIN for up to a millisecond.
+
+The waveforms showed two causes. The larger one was the limit loop's Miller
+capacitor XCM, which dragged the clamp gate CLG down with the falling pass
+gate. CLG is held up only by the comparator's 25 nA load, so after a 1.1 V
+fall of the gate the clamp turned on and held the gate, which then fell at
+about 8 mV/us while 25 nA recharged XCM. The smaller one was the error
+amplifier's own Cc, which stored the gate's swing to VIN while the first
+stage sat at its low rail. Once the gate was back, the first stage had to
+drive that charge out through Rz, which left a tail of 50 to 100 mV for
+100 to 200 us.
+
+A keeper (XPK) now holds CLG at VIN while the comparator node is well below
+its trip point, a bounded sink boost pulls the gate down while the second
+stage is off, and a bounded pull-down on VOUT removes an overshoot while FB
+is above VREF. The dips are now 20.6 and 38.5 mV at tt and 31.9 and
+52.1 mV at ss_hot, the worst corner (load_burst, schematic, with the
+changes of 6.5). The own row burst_dip holds them to 100 mV.
+
+6.2 Switched sink boost oscillated
+----------------------------------
+
+The first sink boost switched 6 uA onto the gate through an inverter once
+the second stage's current fell below a third of its bias. During the
+recovery tail the second stage sat near that threshold, and the gate and N1
+oscillated at about 1 MHz. The boost is now proportional: 24 times the part
+of a 0.25 uA reference that the second-stage copy XP3 no longer carries.
+
+6.3 Pull-down drew current with no load
+---------------------------------------
+
+With its threshold at 1.5 times XP3's regulation current, the pull-down
+sank 68 uA at tt with no load, and the quiescent bench read 184 uA. At
+L 1 the copy XP3 reads up to twice high, because its drain sits at a diode
+near 0.8 V while XP2's drain sits at the gate, 1 to 2 V below VIN. The
+threshold was raised to 4 times. The pass path now carries 50.5 uA at tt,
+which is the divider alone, and 59.6 uA at ff_cold against about 55 uA of
+divider (quiescent bench).
+
+6.4 Stacked Cc slowed the pull-down
+-----------------------------------
+
+Doubling Cc with a second MIM layer over the first raised the no-load
+margin at ss, 125 C with low passives from 47.0 to 60.8 degrees, but the
+first stage then moved its output so slowly that the pull-down hardly
+acted. At ss_hot the start-up overshoot took about 900 us to bleed, and the
+30 mA value at the end of a 300 us burst had not settled (load_burst). The
+fix of 6.5 was taken instead.
+
+6.5 No-load margin at 125 C with low passives
+---------------------------------------------
+
+pm_no_load was 47.0 degrees at ss, 125 C and 3.7 V with low resistors and
+capacitors (loop_regulation), because the Rz-Cc zero rose to 3.2 kHz while
+the no-load crossover stayed near 3.5 kHz. The gate wiring estimate was
+raised from 1 to 2 pF for the drawn array's gate tree, and Rz was first
+raised from 1.25 to 1.9 MOhm. The higher flat gain moved the 30 mA crossover
+from 342 to 534 kHz at tt and cut its margin to 47.4 degrees at ff_cold, so
+the second-stage current was doubled to 12 uA, which raises the gate pole.
+The crossings then still gave 49.0 degrees at 30 mA at fs, -40 C and 5.5 V.
+Rz was settled at 1.6 MOhm, which puts the zero at 1.9 kHz at tt and
+2.5 kHz at the low-passive crossing. The no-load margin is now 57.2 degrees
+there, and the 30 mA margin is 57.2 degrees at fs, -40 C and 5.5 V and at
+least 62.1 degrees at the four corners.
+
+7 Benches
+===============================================================================
+
+7.1 VOUT below ground during the short
+--------------------------------------
+
+The function bench put VOUT at -155 mV 0.4 us into the output short, with
+only resistors and capacitors on VOUT. The short resistor's time expression
+gives the step control no breakpoint, and the trapezoidal rule rang against
+the 70 ns output time constant. The bench now integrates with Gear, and
+VOUT stays at or above 9.6 mV over the short's edge at tt (printed as
+vout_short_edge_mv).
+
+7.2 Ramp too fast for the dropout bench
+---------------------------------------
+
+The first transient ramp of VIN in the dropout bench, 20 ms over 2.5 V,
+gave a dropout 0.48 mV low and a clamp drive of 57 mV instead of about
+20 uV, because the 1 uF output drew current through the pass as VOUT fell.
+A 40 ms ramp still moved both figures. The ramp now takes 200 s in 1000
+steps, and every figure is unchanged when it is slowed to 400 s.

@@ -23,6 +23,7 @@ CONFIG = "signoff/lulldolimit.toml"
 # name, process, temp, vdd, passives (None is typical)
 CROSSINGS = [
     ("ss_cold_low",  "ss", -40, 3.7, "low"),
+    ("ss_hot_low",   "ss", 125, 3.7, "low"),
     ("ff_hot_high",  "ff", 125, 3.7, "high"),
     ("sf_cold_3v7",  "sf", -40, 3.7, None),
     ("sf_cold_5v5",  "sf", -40, 5.5, None),

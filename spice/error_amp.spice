@@ -20,17 +20,17 @@ XPA   N1   N2   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=8  l=2 ad=2.32 as=2.32 p
 
 * second stage, 12 uA
 * XP2 is wide enough for a gate pole above 2 MHz against the 11 pF pass gate
-* at the cost of 20 fF of the 70 fF in C1, and 12 uA holds the 30 mA margin
-* at 55 degrees with the raised Rz
+* at the cost of 20 fF of the 80 fF in C1, and 12 uA holds the 30 mA margin
+* above 55 degrees with the raised Rz
 XP2   GATE N1   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48  as=3.48  pd=24.58 ps=24.58
 XNS   GATE IB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * Miller compensation
-* Cc of 51 pF is over 700 times C1. Rz of 1.9 MOhm puts the zero near
-* 1.7 kHz, well under the no-load crossover of about 4 kHz, which low
-* passives at 125 C bring down to 1.5 times the zero.
+* Cc of 51 pF is over 600 times C1. Rz of 1.6 MOhm puts the zero near
+* 2 kHz, a third of the no-load crossover. Low passives at 125 C raise the
+* zero to 2.5 kHz and bring the crossover down to about 1.5 times it.
 XCC   CX   GATE sky130_fd_pr__cap_mim_m3_1 w=160 l=160
-XRZ   CX   N1   VSS sky130_fd_pr__res_high_po w=0.35 l=1875
+XRZ   CX   N1   VSS sky130_fd_pr__res_high_po w=0.35 l=1600
 
 * ----------------------------------------------------------------------------
 * Recovery from the rails

@@ -54,23 +54,29 @@ foreach load 0 100u 1m 10m 30m
   alter @i.xdut.iprg[acmag] = 0
 end
 
-* 100 uA pushed into VOUT with no load, so the pass is off and the
-* overshoot pull-down carries the loop; broken at the amplifier input,
+* current pushed into VOUT with no load, broken at the amplifier input,
 * which both the pass and the pull-down paths pass
+* At 50 uA the pushed current cancels the divider, so the pass would turn
+* off; at 500 uA the pull-down carries nearly all of it.
 alter rl = 1e12
-alter isink dc = 100u
-op
-let vsink = v(vout)
-echo "vout_sink_v = $&vsink"
-alter @v.xdut.vpfb[acmag] = 1
-alter @i.xdut.ipfb[acmag] = 0
-ac dec 20 1m 1g
-wrdata sink.v.txt v(xdut.fb) v(xdut.fba) i(v.xdut.vpfb)
-alter @v.xdut.vpfb[acmag] = 0
-alter @i.xdut.ipfb[acmag] = 1
-ac dec 20 1m 1g
-wrdata sink.i.txt v(xdut.fb) v(xdut.fba) i(v.xdut.vpfb)
-alter @i.xdut.ipfb[acmag] = 0
+foreach ua 25 50 100 500
+  let ip = $ua*1e-6
+  alter isink dc = $&ip
+  op
+  let vpush = v(vout)
+  echo "vout_push{$ua}ua_v = $&vpush"
+  alter @v.xdut.vpfb[acmag] = 1
+  alter @i.xdut.ipfb[acmag] = 0
+  ac dec 20 1m 1g
+  set file = "push{$ua}ua.v.txt"
+  wrdata $file v(xdut.fb) v(xdut.fba) i(v.xdut.vpfb)
+  alter @v.xdut.vpfb[acmag] = 0
+  alter @i.xdut.ipfb[acmag] = 1
+  ac dec 20 1m 1g
+  set file = "push{$ua}ua.i.txt"
+  wrdata $file v(xdut.fb) v(xdut.fba) i(v.xdut.vpfb)
+  alter @i.xdut.ipfb[acmag] = 0
+end
 alter isink dc = 0
 
 * C1 and the Rz-Cc zero, no load

@@ -103,10 +103,14 @@ def main(argv):
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--aside", action="append", default=[], metavar="NAME",
                         help="a loop printed on its own but left out of pm_deg")
+    parser.add_argument("--family", action="append", default=[], metavar="PREFIX",
+                        help="loops named PREFIX*, each also printed as pm_PREFIX_deg and left out of pm_deg")
     args = parser.parse_args(argv[1:])
     try:
         results = measure(args.folder)
         missing = [name for name in args.aside if name not in results]
+        missing += [f"{prefix}*" for prefix in args.family
+                    if not any(name.startswith(prefix) for name in results)]
         if missing:
             raise LoopError(f"no loop files for {', '.join(missing)}")
     except LoopError as err:
@@ -117,7 +121,10 @@ def main(argv):
         print(f"pm_{name}_deg = {margin:.2f}")
         print(f"fc_{name}_khz = {crossover / 1e3:.3f}")
     for name, (margin, _) in results.items():
-        if name not in args.aside:
+        family = [prefix for prefix in args.family if name.startswith(prefix)]
+        for prefix in family:
+            print(f"pm_{prefix}_deg = {margin:.2f}")
+        if name not in args.aside and not family:
             print(f"pm_deg = {margin:.2f}")
     return 0
 

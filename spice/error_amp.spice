@@ -1,7 +1,7 @@
 * ============================================================================
 * error_amp.spice : Miller two-stage error amplifier
 * ============================================================================
-.subckt error_amp VIN VSS VREF FB GATE IB VOUT
+.subckt error_amp VIN VSS VREF FB GATE IB VOUT GSENSE
 
 * bias diode, 1 uA from the bias block
 XND   IB   IB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=4  l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58
@@ -40,29 +40,24 @@ XRZ   CX   N1   VSS sky130_fd_pr__res_high_po w=0.35 l=1600
 XNP   PB   IB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2   l=4 ad=0.58  as=0.58  pd=4.58   ps=4.58
 XPP   PB   PB   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=2   l=4 ad=0.58  as=0.58  pd=4.58   ps=4.58
 
-* second-stage copy, one sixth of XP2, about 2 uA in regulation
+* sink boost, 24 times the part of 0.25 uA that a sixth of XP2 no longer
+* carries, so it acts only while XP2 is nearly off and the gate must fall
 XP3   D3   N1   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=2   l=1 ad=0.58  as=0.58  pd=4.58   ps=4.58
 XN3D  D3   D3   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2   l=4 ad=0.58  as=0.58  pd=4.58   ps=4.58
 XN3M  Y    D3   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2   l=4 ad=0.58  as=0.58  pd=4.58   ps=4.58
-XN3P  W    D3   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2   l=4 ad=0.58  as=0.58  pd=4.58   ps=4.58
-
-* sink boost, 24 times the part of 0.25 uA that XP3 no longer carries
-* It adds up to 6 uA only while XP2 is nearly off and the gate must fall,
-* so the sink stays within 1.5 times its bias and the clamp still
-* overrides it.
 XPY   Y    PB   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=1   l=4 ad=0.29  as=0.29  pd=2.58   ps=2.58
 XNYD  Y    Y    VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=4 ad=0.29  as=0.29  pd=2.58   ps=2.58
 XNBM  GATE Y    VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=24  l=4 ad=6.96  as=6.96  pd=48.58  ps=48.58
 
-* overshoot pull-down, 50 times what XP3 carries above 8 uA, at most 1 mA
-* XP3 runs at 4 times its regulation current only while FB is above VREF
-* and the gate is pulled to VIN. The threshold sits that high because
-* XP3's drain sits near a diode while XP2's sits at the gate, and at L 1
-* the copy reads up to twice high at the fast corner.
-XPW   W    PB   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=32  l=4 ad=9.28  as=9.28  pd=64.58  ps=64.58
-XPWD  W    W    VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=2   l=1 ad=0.58  as=0.58  pd=4.58   ps=4.58
-XPWM  DP   W    PL   VIN sky130_fd_pr__pfet_g5v0d10v5 w=2   l=1 ad=0.58  as=0.58  pd=4.58   ps=4.58
-XPLIM PL   PB   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=80  l=4 ad=23.2  as=23.2  pd=160.58 ps=160.58
+* output pull-down, 4000 times the part of 0.25 uA that a hundredth of the
+* pass device no longer carries, at most 1 mA
+* It holds the pass near 25 uA when VOUT is fed from outside and removes an
+* overshoot while the gate sits at VIN. The divider's 42 to 60 uA keep it
+* off with no load.
+XPS   S    GSENSE VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=40  l=1 ad=11.6  as=11.6  pd=80.58  ps=80.58
+XNSS  S    IB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=4 ad=0.29  as=0.29  pd=2.58   ps=2.58
+XPSD  S    S    VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=2   l=1 ad=0.58  as=0.58  pd=4.58   ps=4.58
+XPSM  DP   S    VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=80  l=1 ad=23.2  as=23.2  pd=160.58 ps=160.58
 XNPD  DP   DP   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2   l=1 ad=0.58  as=0.58  pd=4.58   ps=4.58
-XNPO  VOUT DP   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29    as=29    pd=200.58 ps=200.58
+XNPO  VOUT DP   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=1 ad=58    as=58    pd=400.58 ps=400.58
 .ends error_amp

@@ -74,15 +74,14 @@ XCM   CMX  GATE sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XRN   CMX  CLG  VSS sky130_fd_pr__res_high_po w=0.35 l=50
 
 * clamp keeper
-* XCM drags CLG down with any fast fall of the gate, and a 1.5 V fall
-* turns the clamp on, which then holds the gate until 25 nA recharges XCM.
-* XPK holds CLG at VIN until CMP comes within about 100 mV of the
-* comparator's trip point, where XNK, at 80 times XNC's W/L, outruns the
-* 0.25 uA sink and turns it off.
-XNK   KD   CMP  VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1  ad=5.8  as=5.8  pd=40.58 ps=40.58
-XPKD  KD   KD   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=4  l=2  ad=1.16 as=1.16 pd=8.58  ps=8.58
-XPKM  KG   KD   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=4  l=2  ad=1.16 as=1.16 pd=8.58  ps=8.58
-XNKS  KG   IB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1  l=4  ad=0.29 as=0.29 pd=2.58  ps=2.58
+* XCM drags CLG down with any fast fall of the gate, and a fall from VIN
+* turns the clamp on, which then holds the gate while 25 nA recharges XCM.
+* XPK holds CLG at VIN only while the pass carries under about 250 uA
+* (XPGS, a thousandth of the pass, against 0.25 uA) and VOUT is up, so it
+* never acts in limit, at start-up or in a short.
+XPGS  KG   GATE VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=4  l=1  ad=1.16 as=1.16 pd=8.58  ps=8.58
+XNKE  KG   VOUT KS   VSS sky130_fd_pr__nfet_g5v0d10v5 w=2  l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58
+XNKS  KS   IB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1  l=4  ad=0.29 as=0.29 pd=2.58  ps=2.58
 XPK   CLG  KG   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=2  l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 * clamp, VIN to GATE

@@ -130,6 +130,19 @@ def test_aside_loop_left_out_of_main_figure(tmp_path, capsys):
     assert any(line.startswith("pm_light_deg") for line in out)
 
 
+def test_family_printed_apart_in_either_order(tmp_path, capsys):
+    write_loop(tmp_path, "main", FREQ, two_pole_gain(FREQ, 1000.0, 100.0, 3e6), 0.0)
+    for name, pole2 in (("push1", 1e5), ("push2", 1e6)):
+        write_loop(tmp_path, name, FREQ, two_pole_gain(FREQ, 1000.0, 100.0, pole2), 0.0)
+    assert loopgain.main(["loopgain.py", str(tmp_path), "--family", "push"]) == 0
+    out = capsys.readouterr().out.splitlines()
+    family = sorted(float(line.split("=")[1]) for line in out if line.startswith("pm_push_deg"))
+    main = [float(line.split("=")[1]) for line in out if line.startswith("pm_deg")]
+    expected = sorted(analytic_margin(1000.0, 100.0, p)[0] for p in (1e5, 1e6))
+    assert family == pytest.approx(expected, abs=0.5)
+    assert main == pytest.approx([analytic_margin(1000.0, 100.0, 3e6)[0]], abs=0.5)
+
+
 # ----------------------------------------------------------------------------
 # Bad input
 # ----------------------------------------------------------------------------
@@ -164,3 +177,8 @@ def test_sweep_ending_above_unity_fails(tmp_path):
 def test_unknown_aside_fails(tmp_path):
     write_loop(tmp_path, "loop", FREQ, two_pole_gain(FREQ, 1000.0, 100.0, 1e6), 0.0)
     assert loopgain.main(["loopgain.py", str(tmp_path), "--aside", "nothing"]) == 1
+
+
+def test_unknown_family_fails(tmp_path):
+    write_loop(tmp_path, "loop", FREQ, two_pole_gain(FREQ, 1000.0, 100.0, 1e6), 0.0)
+    assert loopgain.main(["loopgain.py", str(tmp_path), "--family", "push"]) == 1

@@ -4,15 +4,16 @@
 .subckt limit_buffer VIN VSS VREF REXT IB IREF
 
 * bias diode, 1 uA from the bias block
-* L 8 and 64 um2 hold the floor sink to about 2% of 1 uA (1 sigma)
-XN1   IB   IB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=8   l=8  ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 256 um2 holds the floor sink and the cap reference to about 1% of
+* their current (1 sigma)
+XN1   IB   IB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=16  l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * tail, 0.5 uA
 * low gm1 lets a 10 pF Cc cross over below the open-pin follower pole
 XN2   TAIL IB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=4   l=8  ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * pin floor sink, 1 uA, keeps the follower on with the pin open
-XN3   REXT IB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=8   l=8  ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN3   REXT IB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=16  l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * input pair, weakly inverted, so the tail saturates under 1.25 V
 * 80 um2 each keeps the pin offset near 1.5 mV (1 sigma)
@@ -31,16 +32,31 @@ XCC   OB   VSS  sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * follower in deep n-well, body on its source, so VGS has no body effect
 XN6   ND6  OB   N6S  N6S  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
+* follower well junctions, deep n-well on VIN
+* Drawn as a 3.6 x 22.9 um isolated p-well (the W 20 cell with its tap
+* ring, 0.13 um from the n-well) in a 5.66 x 24.96 um deep n-well, which
+* encloses the p-well by 1.03 um.
+* The kit's diodes put 900e-12 ohm um2 over the area in series with the
+* anode, and on the follower's source that left microamps of error in the
+* operating point. The p-well bottom (82.44 um2) is therefore given as
+* perimeter of equal leakage (1.98 um per um2), which overstates its
+* capacitance by about half. The substrate diode keeps its drawn area,
+* because its anode is ground.
+XDPW  N6S  VIN  sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6   perim=216.5
+XDNW  VSS  VIN  sky130_fd_pr__model__parasitic__diode_ps2dn area=141.27 perim=61.24
+
 * loop probe, 0 V and 0 A in operation
 VPB   REXT N6S  0
 IPB   VSS  N6S  0
 
-* follower current cap, about 30 uA
-* XPC saturates at 46 uA shared 2 to 1 by the return mirror; below that
-* it is in triode and both mirror sources see the same drop
-XN7   PBC  IB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=8   l=8  ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPBD  PBC  PBC  VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=4   l=4  ad=1.16 as=1.16 pd=8.58  ps=8.58
-XPC   SC   PBC  VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=184 l=4  ad=53.36 as=53.36 pd=368.58 ps=368.58
+* follower current cap, about 31 uA
+* XPC saturates at 23 x 2 uA, shared 2 to 1 by the return mirror. Below
+* that it is in triode, and both mirror sources see the same drop.
+* Equal W 4, L 16 units in strong inversion hold the XPC to XPBD ratio
+* to 0.4% (1 sigma). The diode unit carries 2 uA to halve the unit count.
+XN7   PBC  IB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=16  l=16 m=2  mult=2  ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPBD  PBC  PBC  VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=4   l=16 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XPC   SC   PBC  VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=4   l=16 m=23 mult=23 ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * return mirror P4 to P5 = 2 to 1
 * W 32 keeps VSD,sat under the 0.4 V that the cascodes leave at 21 uA

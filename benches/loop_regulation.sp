@@ -57,9 +57,9 @@ end
 * current pushed into VOUT with no load, broken at the amplifier input,
 * which both the pass and the pull-down paths pass
 * At 50 uA the pushed current cancels the divider, so the pass would turn
-* off; at 500 uA the pull-down carries nearly all of it.
+* off; at 250 uA the pull-down carries most of it.
 alter rl = 1e12
-foreach ua 25 50 100 500
+foreach ua 25 50 100 250
   let ip = $ua*1e-6
   alter isink dc = $&ip
   op

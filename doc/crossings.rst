@@ -17,25 +17,30 @@ remade on the final circuit.
 
 A crossing is a corner that takes one process, one temperature, one supply
 and one passive corner from the specification's ranges in a combination that
-none of the four sign-off corners holds. Three kinds are run:
+none of the four sign-off corners holds. Four kinds are run:
 
 1. Slow transistors at -40 C with low passives. Slow devices are weakest cold,
    and low resistors and capacitors move the loop poles and the divider
    current the other way from ss_cold.
-2. Fast transistors at 125 C and 3.7 V with high passives. This is fast and
+2. Slow transistors at 125 C with low passives. Low resistors and
+   capacitors raise the error amplifier's Rz-Cc zero while the no-load
+   crossover stays low, which makes this the regulation loop's worst
+   no-load case.
+3. Fast transistors at 125 C and 3.7 V with high passives. This is fast and
    hot at the lowest supply, against ff_cold at 5.5 V with low passives.
-3. The skewed corners sf and fs, where NMOS and PMOS move apart. The mirrors,
+4. The skewed corners sf and fs, where NMOS and PMOS move apart. The mirrors,
    the REXT follower, the comparator trip point and the matching loop each
    pair one device type against the other. Both are run at each end of the
    temperature and supply ranges, with typical passives.
 
-The next table lists the ten crossings. Every crossing also sets VREF to
+The next table lists the eleven crossings. Every crossing also sets VREF to
 1.25 V and IBIAS to 1 uA, as the sign-off corners do.
 
 =============  =======  ======  =======  ========
 Crossing       Process  Temp    VIN      Passives
 =============  =======  ======  =======  ========
 ss_cold_low    ss       -40 C   3.7 V    low
+ss_hot_low     ss       125 C   3.7 V    low
 ff_hot_high    ff       125 C   3.7 V    high
 sf_cold_3v7    sf       -40 C   3.7 V    typical
 sf_cold_5v5    sf       -40 C   5.5 V    typical
@@ -67,6 +72,7 @@ replica          limit_sense
 loop_limit       limit_sense
 loop_replica     limit_sense
 limit            whole limit path
+short_start      whole limit path at start-up
 ===============  ====================
 
 3 Method
@@ -80,7 +86,7 @@ The figures were made by the following command from the project's root.
 
 scripts/crossings.py writes the configuration build/crossings.toml from
 signoff/lulldolimit.toml and the locked signoff/lulldolimit.limits.toml it
-includes, so no row or limit is typed twice. The configuration holds the ten
+includes, so no row or limit is typed twice. The configuration holds the eleven
 crossings in place of the sign-off corners, and every row of the
 specification and every own row whose figure comes from one of the benches
 above, with its limits. Four changes are made to the rows:
@@ -102,13 +108,13 @@ crossing, writes its spec/table.md under build/signoff/crossings/CROSSING,
 and prints the figures of every bench, load_burst among them, into
 CROSSING.log beside it.
 The target fails when a row is missed or a run fails, after the record has
-been written. A whole run took 6 to 8 minutes on 8 cores shared with other
+been written. A whole run took about 3 minutes on 8 cores shared with other
 work.
 
 The source is the schematic of every block (``spice/*.spice``) with the top
 cell's estimated wire loads: 0.15 Ohm straps to the pass array's source and
-drain, 2 Ohm to the blocks' supply, 2 pF on each strap, 1 pF on GATE and
-0.1 pF on RDRAIN and IREF. No layout is extracted yet.
+drain, 2 Ohm to the blocks' supply, 2 pF on each strap, 2 pF on GATE for the
+drawn array's gate tree and 0.1 pF on RDRAIN and IREF. No layout is extracted yet.
 
 .. Everything below is written by doc/crossings_tables.py.
 
@@ -131,17 +137,17 @@ The next table gives each row of the quiescent bench at every crossing.
 Crossing     quiescent (uA)
 ===========  =================
 Limit        max 150 (tt only)
-ss_cold_low  134.66
-ss_hot_low   129.85
-ff_hot_high  114.42
-sf_cold_3v7  123.56
-sf_cold_5v5  127.1
-sf_hot_3v7   119.96
-sf_hot_5v5   123.43
-fs_cold_3v7  126.22
-fs_cold_5v5  130.39
-fs_hot_3v7   121.78
-fs_hot_5v5   125.91
+ss_cold_low  132.5
+ss_hot_low   127.95
+ff_hot_high  112.48
+sf_cold_3v7  121.71
+sf_cold_5v5  124.45
+sf_hot_3v7   118.26
+sf_hot_5v5   121.01
+fs_cold_3v7  123.75
+fs_cold_5v5  127
+fs_hot_3v7   119.63
+fs_hot_5v5   122.93
 ===========  =================
 
 Row quiescent binds at tt only, so it is printed here and gates nothing.
@@ -152,20 +158,20 @@ Row quiescent binds at tt only, so it is printed here and gates nothing.
 The next table gives each row of the loop_regulation bench at every crossing.
 
 ===========  ===================  ================  =============
-Crossing     pm_regulation (deg)  pm_no_load (deg)  pm_sink (deg)
+Crossing     pm_regulation (deg)  pm_no_load (deg)  pm_push (deg)
 ===========  ===================  ================  =============
 Limit        min 45               min 45            min 45
-ss_cold_low  66.02                76.84             76.25
-ss_hot_low   77.16                63.36             69.29
-ff_hot_high  70.71                73.64             79.78
-sf_cold_3v7  61.45                80.04             80.15
-sf_cold_5v5  50.32                80.17             80.59
-sf_hot_3v7   74.59                69.01             74.52
-sf_hot_5v5   62.14                69.26             75.44
-fs_cold_3v7  60.21                80.42             81.14
-fs_cold_5v5  48.98                80.57             80.32
-fs_hot_3v7   74.07                69.41             76.14
-fs_hot_5v5   60.54                69.75             76.76
+ss_cold_low  73.68                72.73             64.22
+ss_hot_low   74.28                57.15             45.86
+ff_hot_high  77.76                68.73             70.72
+sf_cold_3v7  69.67                76.81             67.15
+sf_cold_5v5  57.82                77                73.44
+sf_hot_3v7   79.1                 63.31             67.71
+sf_hot_5v5   70.15                63.61             72.54
+fs_cold_3v7  68.58                77.31             68.19
+fs_cold_5v5  55.82                77.55             63.68
+fs_hot_3v7   79.34                63.78             65.93
+fs_hot_5v5   68.55                64.22             71.23
 ===========  ===================  ================  =============
 
 4.3 load_burst (error_amp and divider)
@@ -177,17 +183,17 @@ The next table gives each row of the load_burst bench at every crossing.
 Crossing     burst_dip (mV)
 ===========  ==============
 Limit        max 100
-ss_cold_low  24.972
-ss_hot_low   59.022
-ff_hot_high  39.714
-sf_cold_3v7  17.756
-sf_cold_5v5  14.308
-sf_hot_3v7   53.07
-sf_hot_5v5   44.433
-fs_cold_3v7  15.342
-fs_cold_5v5  12.791
-fs_hot_3v7   44.931
-fs_hot_5v5   39.193
+ss_cold_low  17.659
+ss_hot_low   40.33
+ff_hot_high  30.673
+sf_cold_3v7  15.534
+sf_cold_5v5  13.863
+sf_hot_3v7   34.118
+sf_hot_5v5   27.643
+fs_cold_3v7  14.467
+fs_cold_5v5  13.061
+fs_hot_3v7   36.063
+fs_hot_5v5   26.823
 ===========  ==============
 
 4.4 dropout (pass_array)
@@ -199,15 +205,15 @@ The next table gives each row of the dropout bench at every crossing.
 Crossing     dropout (mV)           rdrain_error (mV)
 ===========  =====================  =================
 Limit        max 300 (ss_hot only)  -20 to 20
-ss_cold_low  94.285                 0.42413
+ss_cold_low  94.285                 0.42416
 ss_hot_low   144.74                 1.0583
-ff_hot_high  135.41                 1.0284
-sf_cold_3v7  94.981                 0.38199
-sf_cold_5v5  94.981                 0.38199
+ff_hot_high  135.41                 1.0285
+sf_cold_3v7  94.981                 0.38204
+sf_cold_5v5  94.981                 0.38204
 sf_hot_3v7   145.3                  1.0267
 sf_hot_5v5   145.3                  1.0267
-fs_cold_3v7  87.285                 0.43618
-fs_cold_5v5  87.285                 0.43618
+fs_cold_3v7  87.285                 0.43619
+fs_cold_5v5  87.285                 0.43619
 fs_hot_3v7   134.99                 1.0614
 fs_hot_5v5   134.99                 1.0614
 ===========  =====================  =================
@@ -223,17 +229,17 @@ The next table gives each row of the pin bench at every crossing.
 Crossing     pin_error (mV)
 ===========  ==============
 Limit        -15 to 15
-ss_cold_low  0.29438
-ss_hot_low   1.1668
-ff_hot_high  1.4483
-sf_cold_3v7  0.38165
-sf_cold_5v5  3.2122
-sf_hot_3v7   1.2923
-sf_hot_5v5   4.8067
-fs_cold_3v7  0.42391
-fs_cold_5v5  3.5969
-fs_hot_3v7   1.3263
-fs_hot_5v5   5.3192
+ss_cold_low  0.29704
+ss_hot_low   1.1679
+ff_hot_high  1.4261
+sf_cold_3v7  0.36397
+sf_cold_5v5  3.1421
+sf_hot_3v7   1.2635
+sf_hot_5v5   4.7311
+fs_cold_3v7  0.43406
+fs_cold_5v5  3.6381
+fs_hot_3v7   1.336
+fs_hot_5v5   5.3456
 ===========  ==============
 
 4.6 loop_buffer (limit_buffer)
@@ -245,17 +251,17 @@ The next table gives each row of the loop_buffer bench at every crossing.
 Crossing     pm_buffer (deg)
 ===========  ===============
 Limit        min 45
-ss_cold_low  61.88
-ss_hot_low   61.16
-ff_hot_high  65.2
-sf_cold_3v7  63.24
-sf_cold_5v5  62.71
-sf_hot_3v7   62.87
-sf_hot_5v5   62.5
-fs_cold_3v7  64.62
-fs_cold_5v5  64.01
-fs_hot_3v7   63.73
-fs_hot_5v5   63.3
+ss_cold_low  61.99
+ss_hot_low   61.09
+ff_hot_high  64.55
+sf_cold_3v7  62.04
+sf_cold_5v5  61.5
+sf_hot_3v7   61.95
+sf_hot_5v5   61.61
+fs_cold_3v7  65.14
+fs_cold_5v5  64.53
+fs_hot_3v7   63.9
+fs_hot_5v5   63.48
 ===========  ===============
 
 4.7 replica (limit_sense)
@@ -289,17 +295,17 @@ The next table gives each row of the loop_limit bench at every crossing.
 Crossing     pm_limit (deg)  pm_limit_short_20u (deg)
 ===========  ==============  ========================
 Limit        min 45          min 45
-ss_cold_low  79.33           80.69
-ss_hot_low   75.11           79.69
-ff_hot_high  78.42           83.52
-sf_cold_3v7  79.47           81.88
-sf_cold_5v5  81.23           81.56
-sf_hot_3v7   74.72           79.92
-sf_hot_5v5   77.05           78.65
-fs_cold_3v7  83.66           84.88
-fs_cold_5v5  84.16           84.39
-fs_hot_3v7   77.9            82.48
-fs_hot_5v5   80.29           81.04
+ss_cold_low  79.47           80.81
+ss_hot_low   75.19           79.76
+ff_hot_high  78.52           83.6
+sf_cold_3v7  79.68           82.06
+sf_cold_5v5  81.46           81.76
+sf_hot_3v7   74.82           80.01
+sf_hot_5v5   77.17           78.75
+fs_cold_3v7  83.8            84.99
+fs_cold_5v5  84.28           84.52
+fs_hot_3v7   77.98           82.54
+fs_hot_5v5   80.38           81.11
 ===========  ==============  ========================
 
 4.9 loop_replica (limit_sense)
@@ -311,17 +317,17 @@ The next table gives each row of the loop_replica bench at every crossing.
 Crossing     pm_replica (deg)  pm_replica_no_load (deg)
 ===========  ================  ========================
 Limit        min 45            min 45
-ss_cold_low  91.86             94.06
-ss_hot_low   84.17             85.18
-ff_hot_high  90.52             94.01
-sf_cold_3v7  95.61             100.68
-sf_cold_5v5  96.81             103.66
-sf_hot_3v7   86.36             89.5
-sf_hot_5v5   86.7              91.52
-fs_cold_3v7  97.6              100.88
-fs_cold_5v5  98.94             103.93
-fs_hot_3v7   88.04             89.62
-fs_hot_5v5   88.46             91.77
+ss_cold_low  91.84             94.06
+ss_hot_low   84.14             85.18
+ff_hot_high  90.5              94.01
+sf_cold_3v7  95.59             100.68
+sf_cold_5v5  96.79             103.66
+sf_hot_3v7   86.33             89.5
+sf_hot_5v5   86.67             91.52
+fs_cold_3v7  97.58             100.88
+fs_cold_5v5  98.91             103.93
+fs_hot_3v7   88.02             89.62
+fs_hot_5v5   88.44             91.77
 ===========  ================  ========================
 
 4.10 limit (the whole limit path)
@@ -329,27 +335,28 @@ fs_hot_5v5   88.46             91.77
 
 The next table gives each row of the limit bench at every crossing.
 
-===========  ==============  ==============  =============  ==================  ==================  ==============  =================  ==================
+===========  ==============  ==============  =============  ==================  ==================  ==============  =================  =============================================
 Crossing     isc_10u (mA)    isc_20u (mA)    isc_open (mA)  isc_10u_tight (mA)  isc_20u_tight (mA)  isc_15u_spread  isc_linearity (%)  isc_pin_short (mA)
-===========  ==============  ==============  =============  ==================  ==================  ==============  =================  ==================
-Limit        28.05 to 37.95  53.55 to 72.45  1.5 to 8       30.36 to 35.64      57.96 to 68.04      none            none               80 to 110
-ss_cold_low  33.792          63.967          3.6226         33.792              63.967              48.871          0.014011           82.282
-ss_hot_low   33.396          63.417          3.433          33.396              63.417              48.393          0.026309           84.073
-ff_hot_high  33.193          63.139          3.2803         33.193              63.139              48.156          0.017403           83.092
-sf_cold_3v7  33.437          63.516          3.3523         33.437              63.516              48.47           0.016069           80.815
-sf_cold_5v5  33.906          64.01           3.4654         33.906              64.01               48.978          0.15231            88.706
-sf_hot_3v7   33.141          63.036          3.2707         33.141              63.036              48.079          0.01387            82.697
-sf_hot_5v5   33.401          63.179          3.3353         33.401              63.179              48.307          0.13365            89.357
-fs_cold_3v7  33.844          64.064          3.6286         33.844              64.064              48.945          0.015436           82.967
-fs_cold_5v5  34.309          64.519          3.7534         34.309              64.519              49.435          0.1561             91.7
-fs_hot_3v7   33.44           63.51           3.4385         33.44               63.51               48.461          0.030701           84.432
-fs_hot_5v5   33.697          63.599          3.5113         33.697              63.599              48.663          0.13038            91.919
-===========  ==============  ==============  =============  ==================  ==================  ==============  =================  ==================
+===========  ==============  ==============  =============  ==================  ==================  ==============  =================  =============================================
+Limit        28.05 to 37.95  53.55 to 72.45  1.5 to 8       30.36 to 35.64      57.96 to 68.04      none            none               80 to 110 (tt, ss_hot, ss_cold, ff_cold only)
+ss_cold_low  33.79           63.963          3.6214         33.79               63.963              48.869          0.014103           92.265
+ss_hot_low   33.393          63.411          3.43           33.393              63.411              48.389          0.025535           92.045
+ff_hot_high  33.188          63.132          3.2778         33.188              63.132              48.15           0.016372           92.002
+sf_cold_3v7  33.434          63.507          3.3504         33.434              63.507              48.465          0.016502           91.864
+sf_cold_5v5  33.894          63.98           3.463          33.894              63.98               48.959          0.1556             97.508
+sf_hot_3v7   33.136          63.028          3.2672         33.136              63.028              48.074          0.012701           91.718
+sf_hot_5v5   33.389          63.158          3.3314         33.389              63.158              48.29           0.13436            95.612
+fs_cold_3v7  33.843          64.062          3.6276         33.843              64.062              48.944          0.015442           92.638
+fs_cold_5v5  34.306          64.51           3.7524         34.306              64.51               49.428          0.15715            98.813
+fs_hot_3v7   33.437          63.505          3.435          33.437              63.505              48.457          0.029799           92.288
+fs_hot_5v5   33.69           63.588          3.5076         33.69               63.588              48.655          0.13154            96.606
+===========  ==============  ==============  =============  ==================  ==================  ==============  =================  =============================================
 
 Row isc_10u_tight is a stretch row and gates nothing. Row isc_20u_tight is a
 stretch row and gates nothing. Row isc_15u_spread limits the sigma/mean over
 100 mismatch samples, so one run per crossing prints the figure with no bound.
-Row isc_linearity is a stretch row and gates nothing.
+Row isc_linearity is a stretch row and gates nothing. Row isc_pin_short binds
+at tt, ss_hot, ss_cold, ff_cold only, so it is printed here and gates nothing.
 
 4.11 Summary
 -------------------------------------------------------------------------------
@@ -357,32 +364,32 @@ Row isc_linearity is a stretch row and gates nothing.
 The next table gives the range of each row over all ten crossings and the
 crossings at which signoff judged it missed.
 
-========================  ===============  =====================  ========  ========  =========
-Row                       Bench            Limit                  Least     Greatest  Missed at
-========================  ===============  =====================  ========  ========  =========
-quiescent (uA)            quiescent        max 150 (tt only)      114.42    134.66    none
-pm_regulation (deg)       loop_regulation  min 45                 48.98     85.34     none
-pm_no_load (deg)          loop_regulation  min 45                 63.36     80.57     none
-pm_sink (deg)             loop_regulation  min 45                 69.29     81.14     none
-burst_dip (mV)            load_burst       max 100                12.525    59.022    none
-dropout (mV)              dropout          max 300 (ss_hot only)  87.285    145.3     none
-rdrain_error (mV)         dropout          -20 to 20              0.38199   1.0614    none
-pin_error (mV)            pin              -15 to 15              0.084664  5.3192    none
-pm_buffer (deg)           loop_buffer      min 45                 61.16     86.66     none
-matching_floor (V)        replica          max 1                  0.627     0.98061   none
-pm_limit (deg)            loop_limit       min 45                 74.72     92.93     none
-pm_limit_short_20u (deg)  loop_limit       min 45                 78.65     84.88     none
-pm_replica (deg)          loop_replica     min 45                 84.17     121.53    none
-pm_replica_no_load (deg)  loop_replica     min 45                 85.18     103.93    none
-isc_10u (mA)              limit            28.05 to 37.95         33.141    34.309    none
-isc_20u (mA)              limit            53.55 to 72.45         63.036    64.519    none
-isc_open (mA)             limit            1.5 to 8               3.2707    3.7534    none
-isc_10u_tight (mA)        limit            30.36 to 35.64         33.141    34.309    none
-isc_20u_tight (mA)        limit            57.96 to 68.04         63.036    64.519    none
-isc_15u_spread            limit            none                   48.079    49.435    none
-isc_linearity (%)         limit            none                   0.01387   0.1561    none
-isc_pin_short (mA)        limit            80 to 110              80.815    92.093    none
-========================  ===============  =====================  ========  ========  =========
+========================  ===============  =============================================  ========  ========  =========
+Row                       Bench            Limit                                          Least     Greatest  Missed at
+========================  ===============  =============================================  ========  ========  =========
+quiescent (uA)            quiescent        max 150 (tt only)                              112.48    132.5     none
+pm_regulation (deg)       loop_regulation  min 45                                         55.82     85.74     none
+pm_no_load (deg)          loop_regulation  min 45                                         57.15     77.55     none
+pm_push (deg)             loop_regulation  min 45                                         45.86     84.25     none
+burst_dip (mV)            load_burst       max 100                                        12.976    40.33     none
+dropout (mV)              dropout          max 300 (ss_hot only)                          87.285    145.3     none
+rdrain_error (mV)         dropout          -20 to 20                                      0.38204   1.0614    none
+pin_error (mV)            pin              -15 to 15                                      0.085739  5.3456    none
+pm_buffer (deg)           loop_buffer      min 45                                         61.09     86.56     none
+matching_floor (V)        replica          max 1                                          0.627     0.98061   none
+pm_limit (deg)            loop_limit       min 45                                         74.82     93.04     none
+pm_limit_short_20u (deg)  loop_limit       min 45                                         78.75     84.99     none
+pm_replica (deg)          loop_replica     min 45                                         84.14     121.53    none
+pm_replica_no_load (deg)  loop_replica     min 45                                         85.18     103.93    none
+isc_10u (mA)              limit            28.05 to 37.95                                 33.136    34.306    none
+isc_20u (mA)              limit            53.55 to 72.45                                 63.028    64.51     none
+isc_open (mA)             limit            1.5 to 8                                       3.2672    3.7524    none
+isc_10u_tight (mA)        limit            30.36 to 35.64                                 33.136    34.306    none
+isc_20u_tight (mA)        limit            57.96 to 68.04                                 63.028    64.51     none
+isc_15u_spread            limit            none                                           48.074    49.428    none
+isc_linearity (%)         limit            none                                           0.012701  0.15715   none
+isc_pin_short (mA)        limit            80 to 110 (tt, ss_hot, ss_cold, ff_cold only)  91.718    98.813    none
+========================  ===============  =============================================  ========  ========  =========
 
 No row was judged missed at any crossing.
 

@@ -215,8 +215,8 @@ def results(config, out, names):
 
     section += 1
     heading(lines, f"4.{section} Summary", "-")
-    lines += paragraph("The next table gives the range of each row over all ten crossings and the "
-                       "crossings at which signoff judged it missed.")
+    lines += paragraph(f"The next table gives the range of each row over all {len(names)} crossings and "
+                       "the crossings at which signoff judged it missed.")
     lines += grid(["Row", "Bench", "Limit", "Least", "Greatest", "Missed at"], summary)
 
     if misses:

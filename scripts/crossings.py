@@ -43,6 +43,7 @@ JOBS_PER_CROSSING  = 2
 BENCHES = [
     "quiescent", "loop_regulation", "load_burst", "dropout", "pin",
     "loop_buffer", "replica", "loop_limit", "loop_replica", "limit",
+    "short_start",
 ]
 
 

@@ -49,12 +49,12 @@ XPY   Y    PB   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=1   l=4 ad=0.29  as=0.29
 XNYD  Y    Y    VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=4 ad=0.29  as=0.29  pd=2.58   ps=2.58
 XNBM  GATE Y    VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=24  l=4 ad=6.96  as=6.96  pd=48.58  ps=48.58
 
-* output pull-down, 4000 times the part of 0.25 uA that a hundredth of the
-* pass device no longer carries, at most 1 mA
-* It holds the pass near 25 uA when VOUT is fed from outside and removes an
+* output pull-down, 4000 times the part of 0.25 uA that 1/125 of the pass
+* device no longer carries, at most 1 mA (0.37 mA at ss and -40 C)
+* It holds the pass near 30 uA when VOUT is fed from outside and removes an
 * overshoot while the gate sits at VIN. The divider's 42 to 60 uA keep it
 * off with no load.
-XPS   S    GSENSE VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=40  l=1 ad=11.6  as=11.6  pd=80.58  ps=80.58
+XPS   S    GSENSE VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=32  l=1 ad=9.28  as=9.28  pd=64.58  ps=64.58
 XNSS  S    IB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=4 ad=0.29  as=0.29  pd=2.58   ps=2.58
 XPSD  S    S    VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=2   l=1 ad=0.58  as=0.58  pd=4.58   ps=4.58
 XPSM  DP   S    VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=80  l=1 ad=23.2  as=23.2  pd=160.58 ps=160.58

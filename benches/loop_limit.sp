@@ -32,6 +32,8 @@ foreach vmv 0 1500
     let iout = -i(vhold)*1000
     echo "iout_{$vmv}mv_{$ua}ua_ma = $&iout"
     echo "cmp_{$vmv}mv_{$ua}ua_v = $&v(xdut.xls.cmp)"
+    let clamp = -i(v.xdut.vplm)*1e6
+    echo "clamp_{$vmv}mv_{$ua}ua_ua = $&clamp"
     set stem = "vout{$vmv}mv_rext{$ua}ua"
     alter @v.xdut.vplm[acmag] = 1
     alter @i.xdut.iplm[acmag] = 0

@@ -56,10 +56,10 @@ end
 
 * current pushed into VOUT with no load, broken at the amplifier input,
 * which both the pass and the pull-down paths pass
-* At 50 uA the pushed current cancels the divider, so the pass would turn
-* off; at 250 uA the pull-down carries most of it.
+* The 5 uA steps cross the point where the pull-down takes over from the
+* pass at every corner; at 250 uA the pull-down carries most of it.
 alter rl = 1e12
-foreach ua 25 50 100 250
+foreach ua 5 10 15 20 25 30 35 40 45 50 100 250
   let ip = $ua*1e-6
   alter isink dc = $&ip
   op

@@ -40,17 +40,23 @@ XRZ   CX   N1   VSS sky130_fd_pr__res_high_po w=0.35 l=1600
 XNP   PB   IB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2   l=4 ad=0.58  as=0.58  pd=4.58   ps=4.58
 XPP   PB   PB   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=2   l=4 ad=0.58  as=0.58  pd=4.58   ps=4.58
 
-* sink boost, 24 times the part of 0.25 uA that a sixth of XP2 no longer
+* sink boost, 12 times the part of 0.5 uA that a sixth of XP2 no longer
 * carries, so it acts only while XP2 is nearly off and the gate must fall
+* XNBM is 12 copies of its diode's unit, because the kit's models are
+* binned by width and a W 24 device read twice its ratio.
 XP3   D3   N1   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=2   l=1 ad=0.58  as=0.58  pd=4.58   ps=4.58
 XN3D  D3   D3   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2   l=4 ad=0.58  as=0.58  pd=4.58   ps=4.58
 XN3M  Y    D3   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2   l=4 ad=0.58  as=0.58  pd=4.58   ps=4.58
-XPY   Y    PB   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=1   l=4 ad=0.29  as=0.29  pd=2.58   ps=2.58
-XNYD  Y    Y    VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=4 ad=0.29  as=0.29  pd=2.58   ps=2.58
-XNBM  GATE Y    VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=24  l=4 ad=6.96  as=6.96  pd=48.58  ps=48.58
+XPY   Y    PB   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=2   l=4 ad=0.58  as=0.58  pd=4.58   ps=4.58
+XNYD  Y    Y    VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2   l=4 ad=0.58  as=0.58  pd=4.58   ps=4.58
+XNBM  GATE Y    VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2   l=4 m=12 mult=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output pull-down, 4000 times the part of 0.25 uA that 1/125 of the pass
-* device no longer carries, at most 1 mA (0.37 mA at ss and -40 C)
+* device no longer carries
+* The wide mirrors fall in other width bins than their diodes, so the chain
+* sinks 0.37 mA at most at ss and -40 C and 0.69 mA at ff. Unit copies were
+* tried and gave the full 1 mA, but the higher gain cut the margin where
+* the pull-down takes over from the pass.
 * It holds the pass near 30 uA when VOUT is fed from outside and removes an
 * overshoot while the gate sits at VIN. The divider's 42 to 60 uA keep it
 * off with no load.

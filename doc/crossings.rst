@@ -137,17 +137,17 @@ The next table gives each row of the quiescent bench at every crossing.
 Crossing     quiescent (uA)
 ===========  =================
 Limit        max 150 (tt only)
-ss_cold_low  132.5
-ss_hot_low   127.95
-ff_hot_high  112.48
-sf_cold_3v7  121.71
-sf_cold_5v5  124.45
-sf_hot_3v7   118.26
-sf_hot_5v5   121.01
-fs_cold_3v7  123.75
-fs_cold_5v5  127
-fs_hot_3v7   119.63
-fs_hot_5v5   122.93
+ss_cold_low  132.66
+ss_hot_low   128.12
+ff_hot_high  112.62
+sf_cold_3v7  121.89
+sf_cold_5v5  128.65
+sf_hot_3v7   118.44
+sf_hot_5v5   124.3
+fs_cold_3v7  123.91
+fs_cold_5v5  127.22
+fs_hot_3v7   119.8
+fs_hot_5v5   123.36
 ===========  =================
 
 Row quiescent binds at tt only, so it is printed here and gates nothing.
@@ -161,17 +161,17 @@ The next table gives each row of the loop_regulation bench at every crossing.
 Crossing     pm_regulation (deg)  pm_no_load (deg)  pm_push (deg)
 ===========  ===================  ================  =============
 Limit        min 45               min 45            min 45
-ss_cold_low  73.68                72.73             64.22
-ss_hot_low   74.28                57.15             45.86
-ff_hot_high  77.76                68.73             70.72
-sf_cold_3v7  69.67                76.81             67.15
-sf_cold_5v5  57.82                77                73.44
-sf_hot_3v7   79.1                 63.31             67.71
-sf_hot_5v5   70.15                63.61             72.54
-fs_cold_3v7  68.58                77.31             68.19
-fs_cold_5v5  55.82                77.55             63.68
-fs_hot_3v7   79.34                63.78             65.93
-fs_hot_5v5   68.55                64.22             71.23
+ss_cold_low  73.71                72.73             50
+ss_hot_low   74.28                57.15             48.63
+ff_hot_high  77.78                67.75             68.83
+sf_cold_3v7  69.71                76.8              63.92
+sf_cold_5v5  57.88                64.89             68.88
+sf_hot_3v7   79.11                63.31             61.22
+sf_hot_5v5   70.19                71.28             71.59
+fs_cold_3v7  68.62                77.31             56.83
+fs_cold_5v5  55.87                77.53             58.32
+fs_hot_3v7   79.34                63.78             59.32
+fs_hot_5v5   68.59                62.85             70.38
 ===========  ===================  ================  =============
 
 4.3 load_burst (error_amp and divider)
@@ -183,17 +183,17 @@ The next table gives each row of the load_burst bench at every crossing.
 Crossing     burst_dip (mV)
 ===========  ==============
 Limit        max 100
-ss_cold_low  17.659
-ss_hot_low   40.33
-ff_hot_high  30.673
-sf_cold_3v7  15.534
-sf_cold_5v5  13.863
-sf_hot_3v7   34.118
-sf_hot_5v5   27.643
-fs_cold_3v7  14.467
-fs_cold_5v5  13.061
-fs_hot_3v7   36.063
-fs_hot_5v5   26.823
+ss_cold_low  17.654
+ss_hot_low   40.124
+ff_hot_high  30.676
+sf_cold_3v7  15.495
+sf_cold_5v5  13.787
+sf_hot_3v7   34.13
+sf_hot_5v5   27.479
+fs_cold_3v7  14.41
+fs_cold_5v5  13.02
+fs_hot_3v7   36.597
+fs_hot_5v5   26.773
 ===========  ==============
 
 4.4 dropout (pass_array)
@@ -295,17 +295,17 @@ The next table gives each row of the loop_limit bench at every crossing.
 Crossing     pm_limit (deg)  pm_limit_short_20u (deg)
 ===========  ==============  ========================
 Limit        min 45          min 45
-ss_cold_low  79.47           80.81
-ss_hot_low   75.19           79.76
-ff_hot_high  78.52           83.6
-sf_cold_3v7  79.68           82.06
-sf_cold_5v5  81.46           81.76
-sf_hot_3v7   74.82           80.01
-sf_hot_5v5   77.17           78.75
-fs_cold_3v7  83.8            84.99
-fs_cold_5v5  84.28           84.52
-fs_hot_3v7   77.98           82.54
-fs_hot_5v5   80.38           81.11
+ss_cold_low  78.58           80.03
+ss_hot_low   74.62           79.27
+ff_hot_high  78.01           83.16
+sf_cold_3v7  79.1            81.56
+sf_cold_5v5  80.93           81.3
+sf_hot_3v7   74.43           79.67
+sf_hot_5v5   76.79           78.42
+fs_cold_3v7  82.93           84.24
+fs_cold_5v5  83.65           83.77
+fs_hot_3v7   77.44           82.08
+fs_hot_5v5   79.82           80.63
 ===========  ==============  ========================
 
 4.9 loop_replica (limit_sense)
@@ -317,17 +317,17 @@ The next table gives each row of the loop_replica bench at every crossing.
 Crossing     pm_replica (deg)  pm_replica_no_load (deg)
 ===========  ================  ========================
 Limit        min 45            min 45
-ss_cold_low  91.84             94.06
-ss_hot_low   84.14             85.18
-ff_hot_high  90.5              94.01
-sf_cold_3v7  95.59             100.68
-sf_cold_5v5  96.79             103.66
-sf_hot_3v7   86.33             89.5
-sf_hot_5v5   86.67             91.52
-fs_cold_3v7  97.58             100.88
-fs_cold_5v5  98.91             103.93
-fs_hot_3v7   88.02             89.62
-fs_hot_5v5   88.44             91.77
+ss_cold_low  91.74             94.06
+ss_hot_low   84.08             85.18
+ff_hot_high  90.44             94.01
+sf_cold_3v7  95.52             100.68
+sf_cold_5v5  96.72             103.78
+sf_hot_3v7   86.28             89.5
+sf_hot_5v5   86.62             91.61
+fs_cold_3v7  97.49             100.88
+fs_cold_5v5  98.81             103.93
+fs_hot_3v7   87.96             89.62
+fs_hot_5v5   88.37             91.78
 ===========  ================  ========================
 
 4.10 limit (the whole limit path)
@@ -339,17 +339,17 @@ The next table gives each row of the limit bench at every crossing.
 Crossing     isc_10u (mA)    isc_20u (mA)    isc_open (mA)  isc_10u_tight (mA)  isc_20u_tight (mA)  isc_15u_spread  isc_linearity (%)  isc_pin_short (mA)
 ===========  ==============  ==============  =============  ==================  ==================  ==============  =================  =============================================
 Limit        28.05 to 37.95  53.55 to 72.45  1.5 to 8       30.36 to 35.64      57.96 to 68.04      none            none               80 to 110 (tt, ss_hot, ss_cold, ff_cold only)
-ss_cold_low  33.79           63.963          3.6214         33.79               63.963              48.869          0.014103           92.265
-ss_hot_low   33.393          63.411          3.43           33.393              63.411              48.389          0.025535           92.045
-ff_hot_high  33.188          63.132          3.2778         33.188              63.132              48.15           0.016372           92.002
-sf_cold_3v7  33.434          63.507          3.3504         33.434              63.507              48.465          0.016502           91.864
-sf_cold_5v5  33.894          63.98           3.463          33.894              63.98               48.959          0.1556             97.508
-sf_hot_3v7   33.136          63.028          3.2672         33.136              63.028              48.074          0.012701           91.718
-sf_hot_5v5   33.389          63.158          3.3314         33.389              63.158              48.29           0.13436            95.612
-fs_cold_3v7  33.843          64.062          3.6276         33.843              64.062              48.944          0.015442           92.638
-fs_cold_5v5  34.306          64.51           3.7524         34.306              64.51               49.428          0.15715            98.813
-fs_hot_3v7   33.437          63.505          3.435          33.437              63.505              48.457          0.029799           92.288
-fs_hot_5v5   33.69           63.588          3.5076         33.69               63.588              48.655          0.13154            96.606
+ss_cold_low  33.79           63.962          3.6206         33.79               63.962              48.868          0.014156           92.264
+ss_hot_low   33.392          63.41           3.4294         33.392              63.41               48.389          0.025523           92.044
+ff_hot_high  33.188          63.131          3.2774         33.188              63.131              48.15           0.016407           92.001
+sf_cold_3v7  33.434          63.507          3.3501         33.434              63.507              48.465          0.016499           91.863
+sf_cold_5v5  33.893          63.979          3.4625         33.893              63.979              48.958          0.15559            97.507
+sf_hot_3v7   33.136          63.028          3.2669         33.136              63.028              48.073          0.012669           91.718
+sf_hot_5v5   33.388          63.157          3.3306         33.388              63.157              48.289          0.13432            95.611
+fs_cold_3v7  33.842          64.061          3.627          33.842              64.061              48.943          0.015427           92.637
+fs_cold_5v5  34.304          64.508          3.751          34.304              64.508              49.427          0.15714            98.812
+fs_hot_3v7   33.436          63.504          3.4344         33.436              63.504              48.456          0.029767           92.287
+fs_hot_5v5   33.688          63.586          3.506          33.688              63.586              48.653          0.13153            96.603
 ===========  ==============  ==============  =============  ==================  ==================  ==============  =================  =============================================
 
 Row isc_10u_tight is a stretch row and gates nothing. Row isc_20u_tight is a
@@ -358,37 +358,60 @@ stretch row and gates nothing. Row isc_15u_spread limits the sigma/mean over
 Row isc_linearity is a stretch row and gates nothing. Row isc_pin_short binds
 at tt, ss_hot, ss_cold, ff_cold only, so it is printed here and gates nothing.
 
-4.11 Summary
+4.11 short_start (the whole limit path at start-up)
 -------------------------------------------------------------------------------
 
-The next table gives the range of each row over all ten crossings and the
+The next table gives each row of the short_start bench at every crossing.
+
+===========  ==================
+Crossing     startup_short (mA)
+===========  ==================
+Limit        max 80
+ss_cold_low  64.88
+ss_hot_low   63.777
+ff_hot_high  63.452
+sf_cold_3v7  64.48
+sf_cold_5v5  65.016
+sf_hot_3v7   63.399
+sf_hot_5v5   63.603
+fs_cold_3v7  65.144
+fs_cold_5v5  65.207
+fs_hot_3v7   63.833
+fs_hot_5v5   63.943
+===========  ==================
+
+4.12 Summary
+-------------------------------------------------------------------------------
+
+The next table gives the range of each row over all 11 crossings and the
 crossings at which signoff judged it missed.
 
 ========================  ===============  =============================================  ========  ========  =========
 Row                       Bench            Limit                                          Least     Greatest  Missed at
 ========================  ===============  =============================================  ========  ========  =========
-quiescent (uA)            quiescent        max 150 (tt only)                              112.48    132.5     none
-pm_regulation (deg)       loop_regulation  min 45                                         55.82     85.74     none
-pm_no_load (deg)          loop_regulation  min 45                                         57.15     77.55     none
-pm_push (deg)             loop_regulation  min 45                                         45.86     84.25     none
-burst_dip (mV)            load_burst       max 100                                        12.976    40.33     none
+quiescent (uA)            quiescent        max 150 (tt only)                              112.62    132.66    none
+pm_regulation (deg)       loop_regulation  min 45                                         55.87     85.75     none
+pm_no_load (deg)          loop_regulation  min 45                                         57.15     77.53     none
+pm_push (deg)             loop_regulation  min 45                                         48.63     84.29     none
+burst_dip (mV)            load_burst       max 100                                        12.915    40.124    none
 dropout (mV)              dropout          max 300 (ss_hot only)                          87.285    145.3     none
 rdrain_error (mV)         dropout          -20 to 20                                      0.38204   1.0614    none
-pin_error (mV)            pin              -15 to 15                                      0.085739  5.3456    none
+pin_error (mV)            pin              -15 to 15                                      0.085738  5.3456    none
 pm_buffer (deg)           loop_buffer      min 45                                         61.09     86.56     none
 matching_floor (V)        replica          max 1                                          0.627     0.98061   none
-pm_limit (deg)            loop_limit       min 45                                         74.82     93.04     none
-pm_limit_short_20u (deg)  loop_limit       min 45                                         78.75     84.99     none
-pm_replica (deg)          loop_replica     min 45                                         84.14     121.53    none
+pm_limit (deg)            loop_limit       min 45                                         74.43     92.89     none
+pm_limit_short_20u (deg)  loop_limit       min 45                                         78.42     84.24     none
+pm_replica (deg)          loop_replica     min 45                                         84.08     121.53    none
 pm_replica_no_load (deg)  loop_replica     min 45                                         85.18     103.93    none
-isc_10u (mA)              limit            28.05 to 37.95                                 33.136    34.306    none
-isc_20u (mA)              limit            53.55 to 72.45                                 63.028    64.51     none
-isc_open (mA)             limit            1.5 to 8                                       3.2672    3.7524    none
-isc_10u_tight (mA)        limit            30.36 to 35.64                                 33.136    34.306    none
-isc_20u_tight (mA)        limit            57.96 to 68.04                                 63.028    64.51     none
-isc_15u_spread            limit            none                                           48.074    49.428    none
-isc_linearity (%)         limit            none                                           0.012701  0.15715   none
-isc_pin_short (mA)        limit            80 to 110 (tt, ss_hot, ss_cold, ff_cold only)  91.718    98.813    none
+isc_10u (mA)              limit            28.05 to 37.95                                 33.136    34.304    none
+isc_20u (mA)              limit            53.55 to 72.45                                 63.028    64.508    none
+isc_open (mA)             limit            1.5 to 8                                       3.2669    3.751     none
+isc_10u_tight (mA)        limit            30.36 to 35.64                                 33.136    34.304    none
+isc_20u_tight (mA)        limit            57.96 to 68.04                                 63.028    64.508    none
+isc_15u_spread            limit            none                                           48.073    49.427    none
+isc_linearity (%)         limit            none                                           0.012669  0.15714   none
+isc_pin_short (mA)        limit            80 to 110 (tt, ss_hot, ss_cold, ff_cold only)  91.718    98.812    none
+startup_short (mA)        short_start      max 80                                         3.633     65.207    none
 ========================  ===============  =============================================  ========  ========  =========
 
 No row was judged missed at any crossing.

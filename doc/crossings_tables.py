@@ -34,6 +34,7 @@ BLOCKS = {
     "loop_limit":      "limit_sense",
     "loop_replica":    "limit_sense",
     "limit":           "the whole limit path",
+    "short_start":     "the whole limit path at start-up",
 }
 
 

@@ -44,6 +44,7 @@ pending:
 plots:
 	$(SIM) function --corner tt --samples 0 > /dev/null
 	$(SIM) limit --corner tt --samples 0 > /dev/null
+	$(SIM) load_burst --corner tt --samples 0 > /dev/null
 	$(PYTHON) doc/plots.py build/signoff doc
 
 # ----------------------------------------------------------------------------

@@ -30,14 +30,17 @@ meas tran vreg1 avg v(vout) from=550u to=590u
 meas tran vreg2 avg v(vout) from=1500u to=1580u
 meas tran tup when v(vout)=3.201 rise=1
 meas tran ishort avg i(VIN) from=750u to=790u
+meas tran ipeak min i(VIN) from=599u to=800u
 let e1 = (vreg1/3.3 - 1)*100
 let e2 = (vreg2/3.3 - 1)*100
 let su = (tup - 10u)*1e6
 let ish = -ishort*1000
+let ipk = -ipeak*1000
 echo "vout_error_pct = $&e1"
 echo "vout_error_pct = $&e2"
 echo "startup_us = $&su"
 echo "short_ma = $&ish"
+echo "short_peak_ma = $&ipk"
 
 * lowest VOUT over the short's falling edge, where only resistors and
 * capacitors hold it

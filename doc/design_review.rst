@@ -13,11 +13,17 @@ circuits. Two fixes changed the architecture and are reviewed here as well.
 The limit-loop fix of DR11 changed the comparator node (DR13), and the
 matching loop became a Miller-compensated OTA loop (DR14).
 
+The first circuit was then reviewed at seven crossings of the specification's
+ranges and in ordinary use, which gave DR15 to DR22 (section 3). The fix of
+DR22 changed the architecture and was reviewed twice before it was kept, by
+working the failing cases, the limit loop and the new elements through the
+changed circuit in simulation (section 4).
+
 Each finding below names the bench that covers it. A typical result is from
 the schematic at tt (5.0 V, 27 C) and comes from `signoff sim` of that bench
 at tt. The same benches at ss_hot, ss_cold and ff_cold ran in `signoff run`
-on the schematic, and every row that they judge was met there. No layout is
-extracted yet.
+on the schematic, and the crossings ran through `make crossings`
+(doc/crossings.rst). No layout is extracted yet.
 
 2 Findings
 ===============================================================================
@@ -95,7 +101,7 @@ the bench that covers it.
      - 8 by 1 um units as separate instances, the pass device's draw sized
        for its whole area with mult.
      - limit with mismatch samples (isc_10u_mismatch, isc_20u_mismatch,
-       isc_15u_spread) and the own row pass_draw in replica. tt: 32.8 to
+       isc_15u_spread) and the own row pass_draw in its own bench. tt: 32.8 to
        34.4 mA and 62.4 to 64.7 mA over 30 samples, sigma over mean 1.16%
        at 15 uA over 100, pass gate spread 0.24 mV over 30 samples.
    * - DR8
@@ -169,7 +175,220 @@ the bench that covers it.
      - loop_replica, dropout and replica. tt: as in DR12, RDRAIN within
        2.4 mV of VOUT in every loop_replica case.
 
-3 Cases that held
+3 Review of the first circuit
+===============================================================================
+
+The landed circuit was run at seven crossings that the four sign-off
+corners miss, with mismatch samples, raised wiring loads and in ordinary
+use. The table gives each finding. The figures after the fix are from the
+final schematic: `signoff run` at the four corners and `make crossings` at
+the eleven crossings of doc/crossings.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - Name
+     - Severity
+     - Failing case
+     - Fix
+     - Bench and result
+   * - DR15
+     - medium
+     - isc_pin_short under mismatch. The cap copied a 16 um2 diode 46 to 1,
+       and 30 samples gave lowest values of 73.8 (tt), 76.5 (ss_hot), 71.8
+       (ss_cold) and 71.1 mA (ff_cold) against the 80 mA floor.
+     - The cap diode and XPC are equal units of W 4, L 16 (64 um2), 1 to
+       23, fed with 2 uA by two units of W 16, L 16 from a W 16, L 16
+       reference, and re-centred.
+     - limit, own row isc_pin_short with 30 samples at every corner. Lowest
+       and highest: tt 88.5 and 101.7, ss_hot 89.0 and 99.7, ss_cold 88.0
+       and 103.6, ff_cold 88.0 and 103.8 mA. Crossings, nominal: 91.7 to
+       98.8 mA.
+   * - DR16
+     - medium
+     - pm_no_load 47.0 degrees at ss, 125 C, 3.7 V with low passives, and
+       46.9 degrees at tt with 4 pF on the gate.
+     - Rz from 1.25 to 1.6 MOhm, second-stage current from 6 to 12 uA,
+       gate wiring estimate from 1 to 2 pF (doc/failures.rst, 6.5).
+     - loop_regulation. pm_no_load at least 67.3 degrees at the corners and
+       57.2 degrees at the crossings (ss, 125 C, low passives); pm_regulation
+       at least 62.9 and 55.9 degrees.
+   * - DR17
+     - low
+     - The function bench put VOUT at -155 mV 0.4 us into the short.
+     - Gear integration in the function bench.
+     - function, vout_short_edge_mv: 9.2 mV at tt, at least 5.2 mV over the
+       corners. The plot was remade.
+   * - DR18
+     - low
+     - The follower's p-well and deep n-well junctions were not simulated.
+     - pw2dn and ps2dn diodes in limit_buffer with the drawn sizes. The
+       p-well bottom is written as perimeter of equal leakage, because the
+       kit's diode puts 900e-12 Ohm um2 over the area in series with it and
+       broke the operating point (doc/failures.rst, 2.4).
+     - pin and loop_buffer. pin_error 4.86 mV and pm_buffer 65.7 degrees at
+       ss_hot, both unchanged within 0.1.
+   * - DR19
+     - low
+     - A noise figure from .noise misses every poly resistor.
+     - Not built yet. The noise model comes with the Python model.
+     - The model's noise figure against a hand sum for the divider.
+   * - DR20
+     - low
+     - The open-pin buffer loses margin with board capacitance on REXT
+       (31.5 to 35.9 degrees at 100 pF).
+     - Not built yet. The largest pin capacitance goes into the datasheet,
+       which comes with the model.
+     - loop_buffer at the stated capacitance, every corner.
+   * - DR21
+     - low
+     - Larger output capacitors cut the no-load margin (21.4 to 26.5
+       degrees at 10 uF).
+     - Not built yet. The output capacitance and ESR range goes into the
+       datasheet.
+     - loop_regulation at the ends of the stated range, every corner.
+   * - DR22
+     - high
+     - 30 mA applied 1 ms after VIN comes up with no load, or 300 us after
+       a release, pulled VOUT 812 and 673 mV below its settled value at tt
+       (load_burst). The limit clamp's Miller capacitor dragged the clamp
+       gate down with the falling pass gate, and the clamp then held the
+       gate while 25 nA recharged it.
+     - A clamp keeper, a bounded sink boost and an output pull-down driven by
+       the pass current (section 4).
+     - load_burst, own row burst_dip (at most 100 mV). tt 18.8 and 19.0 mV,
+       at most 31.6 mV at the corners (ss_hot) and 40.1 mV at the crossings
+       (ss, 125 C, low passives).
+
+4 Review of the rail recovery
+===============================================================================
+
+The fix of DR22 was reviewed as an architecture change, from the
+specification, the architecture and the change alone, by simulating the
+failing cases, the limit loop and each new element at the corners and
+crossings. The first version (RV) had a keeper released by the comparator
+node and a pull-down driven by a copy of the second stage above four times
+its bias. The second version (RW) has the circuit that was kept. The table
+gives each finding with the figures that the review measured, its fix, and
+the result on the final schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - Name
+     - Severity
+     - Failing case
+     - Fix
+     - Bench and result
+   * - RV1
+     - high
+     - The first keeper held the clamp off while VIN ramped up. Start-up
+       into a short peaked at 151 mA (ss_cold) and 144 mA (ff_cold) at any
+       R_EXT, against 64 to 65 mA before the change.
+     - The keeper is on only while the pass carries under about 250 uA
+       (XPGS, a thousandth of the pass) and VOUT is up (XNKE).
+     - short_start, own row startup_short (at most 80 mA). 63.7 to 65.2 mA
+       at I_REXT 20 uA, 4.4 to 10.5 mA with the pin open.
+   * - RV2
+     - medium
+     - The first keeper delayed the clamp in a hard short from 30 mA: peak
+       supply current 217 to 423 mA against 144 to 268 mA before.
+     - As RV1, so the keeper is off at 30 mA.
+     - function, short_peak_ma: 189 (tt), 188 (ss_hot), 288 (ss_cold) and
+       181 mA (ff_cold). The remaining rise over the first circuit comes
+       from the doubled gate sink (DR16), which pulls the gate down faster
+       before the comparator node rises (RW4).
+   * - RV3
+     - medium
+     - The first pull-down left a dead band where neither it nor the pass
+       acted. With 45 to 60 uA pushed into VOUT the margin fell to 10 to
+       32 degrees.
+     - The pull-down is driven by a copy of the pass current
+       (XPS, 1/125 of the pass) and starts as the pass falls below about
+       30 uA, so the pass never turns off while it acts.
+     - loop_regulation, own row pm_push (5 to 50 uA in 5 uA steps, 100 and
+       250 uA). At least 52.6 degrees at the corners and 48.6 degrees at
+       the crossings.
+   * - RV4
+     - medium
+     - The first pull-down turned on in regulation under mismatch. At fs,
+       -40 C and 5.5 V 9 of 30 samples drew 1.9 to 39.7 uA.
+     - As RV3. The pass-current copy is a wide device with no drain-voltage
+       error.
+     - quiescent with 30 samples at fs, -40 C, 5.5 V: pass path 51.2 to
+       52.1 uA, the divider alone.
+   * - RV5
+     - low
+     - The gate sink in limit was 17 to 21 uA, against the stated bound of
+       twice the 6 uA bias.
+     - Boost mirror from unit copies, bound restated (RW4).
+     - loop_limit, clamp current: 19.0 to 21.0 uA over the corners. The
+       clamp can source several mA, over 60 times that.
+   * - RV6
+     - low
+     - The IP sinks current from anything that holds VOUT high, and VOUT
+       rises once the pull-down is at its end.
+     - Intended. The sink capability is stated (RW1).
+     - loop_regulation push cases.
+   * - RW1
+     - high
+     - The second pull-down sank about half the claimed 1 mA (350 uA at
+       ss_cold, 571 uA at ss_hot), because its wide mirrors fall in other
+       width bins than their diodes. With 500 uA pushed at ss_cold VOUT
+       rose to 4.47 V and the loop margin could not be measured.
+     - Claim lowered to what every corner sinks. Unit copies gave the full
+       1 mA but cut the hand-over margin to 46.9 degrees at tt (doc/failures.rst,
+       6.4). The push cases stop at 250 uA.
+     - loop_regulation, push up to 250 uA at every corner and crossing.
+   * - RW2
+     - medium
+     - Start-up into a short with the pin open peaked at 12.1 mA at ss_cold
+       (5.8 mA before the change), above the 8 mA top of isc_open. The gate
+       sink pulls the gate down at VIN 1.4 to 2.0 V, before the limit path
+       has supply.
+     - Not fixed. The same cause as RW3, whose fix is an undervoltage
+       lockout (listed in signoff/pending).
+     - short_start: 10.5 mA at ss_cold with the boost mirror corrected.
+   * - RW3
+     - medium
+     - Not caused by the change. A 10 ms VIN ramp into a short peaks at
+       113.6 (tt), 151.8 (ss_cold) and 144.3 mA (ff_cold) at I_REXT 20 uA,
+       and 76 to 110 mA with the pin open, because at VIN 2.0 to 2.3 V the
+       comparator cannot act while the gate is at 0 V.
+     - Not built yet. Hold the gate at VIN until VIN exceeds the limit
+       path's minimum supply (an undervoltage lockout), which is an
+       architecture change and needs its own review. Listed in
+       signoff/pending.
+     - short_start with a 10 ms ramp, when the lockout is built.
+   * - RW4
+     - medium
+     - Peak supply current in a short from no load rose from 64 to 106 mA
+       at tt, and the gate sink in limit was 24 to 27 uA, because the boost
+       mirror (W 24 against a W 1 diode) read about twice its ratio.
+     - XNBM is 12 unit copies of its diode. The sink bound is restated as
+       12 uA plus a boost of about 6 uA.
+     - loop_limit, clamp current 19.0 to 21.0 uA; function, short_peak_ma
+       as in RV2.
+   * - RW5
+     - low
+     - Margin dipped below 45 degrees at the hand-over (39.9 degrees with
+       30 uA pushed at ss, 125 C, low passives), between the points that
+       pm_push ran.
+     - Hand-over threshold moved from 25 to 30 uA of pass current, and
+       pm_push runs 5 uA steps through it.
+     - pm_push at least 48.6 degrees at the crossings. Steps finer than
+       5 uA were not run at every crossing.
+   * - RW6
+     - low
+     - At ff, 125 C, 5.5 V with high passives the pull-down draws 0.35 to
+       4.3 uA with no load under mismatch.
+     - Not changed. It only adds to the supply current there, and the
+       margin there is 73 degrees.
+     - quiescent at that crossing, when the model's runs are added.
+
+5 Cases that held
 ===============================================================================
 
 The plan's reviewers also worked these cases and found them sound: buffer
@@ -179,3 +398,16 @@ into 110 Ohm and 1 uF, recovery overshoot after a short, the open-pin limit,
 the comparator at power-up and the N times G currents. At tt the function bench
 gives start-up in 188.4 us and the limit bench 3.4 to 3.5 mA with the pin
 open.
+
+The reviews of the first circuit and of the rail recovery found these cases
+sound: every row at the seven crossings of the first review; the three loops
+with 4 pF on the gate and 1 pF on RDRAIN; the matching loop at VOUT 1.0 to
+1.2 V; the limit loop with the REXT pin shorted; 5 mV in the replica's
+source strap (+1.9% at 10 uA); a slow overload ramp from 30 mA into the
+limit (65.2 to 66.1 mA peak, no oscillation); line steps from 3.7 to 5.5 V
+in 1 us (at most 3.7 mV); leaving dropout from 3.0 to 5.0 V in 10 us (55 to
+86 mV of overshoot, against 68 to 108 mV before the change); start-up with
+10 us, 100 us and 10 ms ramps into 1 uF with no load (at most 55 mV of
+overshoot); the keeper in limit, at start-up and in shorts (its gate within
+8 mV of VIN); and a second burst 20, 60 and 150 us after a release (at most
+40.4 mV). Mismatch runs of the loop and burst benches were not made.

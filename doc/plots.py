@@ -2,11 +2,11 @@
 # ============================================================================
 # plots.py : datasheet plots from typical bench runs
 # ============================================================================
-"""Writes doc/function_tt.png and doc/limit_tt.png.
+"""Writes doc/function_tt.png, doc/limit_tt.png and doc/load_burst_tt.png.
 
 Reads the run folders that `signoff sim` leaves under build/signoff: the
-function bench's waveform file and the limit bench's printed figures, both
-at the typical corner of the schematic.
+function and load_burst benches' waveform files and the limit bench's
+printed figures, all at the typical corner of the schematic.
 """
 
 import re
@@ -67,11 +67,32 @@ def plot_limit(log, out):
     fig.savefig(out, dpi=80)
 
 
+def plot_burst(run, out):
+    data = np.loadtxt(run / "load_burst.txt")
+    time_us = data[:, 0] * 1e6
+    fig, axes = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
+    axes[0].plot(time_us, data[:, 1], color="tab:blue")
+    axes[0].set_ylim(3.2, 3.4)
+    axes[0].set_ylabel("VOUT (V)")
+    axes[0].set_title("30 mA bursts after start-up and after a release, tt, schematic")
+    axes[1].plot(time_us, data[:, 3], color="tab:red", label="GATE")
+    axes[1].plot(time_us, data[:, 9], color="tab:purple", label="clamp gate")
+    axes[1].set_ylabel("V")
+    axes[1].set_xlabel("time (us)")
+    axes[1].legend(loc="lower right", fontsize=8)
+    for axis in axes:
+        axis.set_xlim(900, 2100)
+        axis.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out, dpi=80)
+
+
 def main(argv):
     build = Path(argv[1]) if len(argv) > 1 else Path("build/signoff")
     out = Path(argv[2]) if len(argv) > 2 else Path("doc")
     plot_function(build / "lulldolimit.sim.function/spec/function/tt", out / "function_tt.png")
     plot_limit(build / "lulldolimit.sim.limit/spec/limit/tt/run.log", out / "limit_tt.png")
+    plot_burst(build / "lulldolimit.sim.load_burst/spec/load_burst/tt", out / "load_burst_tt.png")
     return 0
 
 

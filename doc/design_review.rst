@@ -210,7 +210,7 @@ the eleven crossings of doc/crossings.rst.
      - pm_no_load 47.0 degrees at ss, 125 C, 3.7 V with low passives, and
        46.9 degrees at tt with 4 pF on the gate.
      - Rz from 1.25 to 1.6 MOhm, second-stage current from 6 to 12 uA,
-       gate wiring estimate from 1 to 2 pF (doc/failures.rst, 6.5).
+       gate wiring estimate from 1 to 2 pF (doc/failures.rst, 6.6).
      - loop_regulation. pm_no_load at least 67.3 degrees at the corners and
        57.2 degrees at the crossings (ss, 125 C, low passives); pm_regulation
        at least 62.9 and 55.9 degrees.
@@ -226,7 +226,7 @@ the eleven crossings of doc/crossings.rst.
      - pw2dn and ps2dn diodes in limit_buffer with the drawn sizes. The
        p-well bottom is written as perimeter of equal leakage, because the
        kit's diode puts 900e-12 Ohm um2 over the area in series with it and
-       broke the operating point (doc/failures.rst, 2.4).
+       broke the operating point (doc/failures.rst, 2.5).
      - pin and loop_buffer. pin_error 4.86 mV and pm_buffer 65.7 degrees at
        ss_hot, both unchanged within 0.1.
    * - DR19

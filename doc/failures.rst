@@ -63,6 +63,27 @@ most of the error. The mirrors were lengthened to L 16. The open-pin error of
 IREF in the pin bench fell from 3.6% to 1.0% at 3.7 V and from 11.2% to 4.1%
 at 5.5 V.
 
+2.4 Follower cap spread
+-----------------------
+
+With the REXT pin shorted, 30 mismatch samples of the limit bench gave
+71.1 to 76.5 mA as the lowest value at each corner against the 80 mA floor.
+The cap copied a 16 um2 diode in weak inversion 46 to 1, which alone gave
+4% of sigma. The diode and XPC are now equal units of W 4, L 16 (1 to 23)
+fed with 2 uA by larger NMOS devices, and every sample lies within 88.0 to
+103.8 mA at every corner.
+
+2.5 Well diode broke the operating point
+----------------------------------------
+
+The kit's p-well to deep n-well diode puts 900e-12 Ohm um2 over the area in
+series with its anode, about 1e-11 Ohm at the drawn area. On the follower's
+source node this lost 4 uA of the operating point, isc_20u fell to 51 mA,
+and under signoff the operating point failed. The p-well bottom is written
+as perimeter of equal leakage, which overstates its capacitance by about
+half. The deep n-well to substrate diode keeps its drawn size, because its
+anode is ground.
+
 3 Regulation loop
 ===============================================================================
 
@@ -182,12 +203,14 @@ stage sat at its low rail. Once the gate was back, the first stage had to
 drive that charge out through Rz, which left a tail of 50 to 100 mV for
 100 to 200 us.
 
-A keeper (XPK) now holds CLG at VIN while the comparator node is well below
-its trip point, a bounded sink boost pulls the gate down while the second
-stage is off, and a bounded pull-down on VOUT removes an overshoot while FB
-is above VREF. The dips are now 20.6 and 38.5 mV at tt and 31.9 and
-52.1 mV at ss_hot, the worst corner (load_burst, schematic, with the
-changes of 6.5). The own row burst_dip holds them to 100 mV.
+The fix has three parts. A keeper (XPK) holds CLG at VIN while the pass
+carries under about 250 uA and VOUT is up. A bounded sink boost pulls the
+gate down while the second stage is off. An output pull-down, driven by a
+copy of the pass current, starts as the pass falls below about 30 uA, so
+the gate never sits at VIN for long and an overshoot is removed at up to
+0.37 mA. The dips are now 18.8 and 19.0 mV at tt and at most 31.6 mV at
+the corners (ss_hot) and 40.1 mV at the crossings (load_burst, schematic).
+The own row burst_dip holds them to 100 mV.
 
 6.2 Switched sink boost oscillated
 ----------------------------------
@@ -195,31 +218,49 @@ changes of 6.5). The own row burst_dip holds them to 100 mV.
 The first sink boost switched 6 uA onto the gate through an inverter once
 the second stage's current fell below a third of its bias. During the
 recovery tail the second stage sat near that threshold, and the gate and N1
-oscillated at about 1 MHz. The boost is now proportional: 24 times the part
-of a 0.25 uA reference that the second-stage copy XP3 no longer carries.
+oscillated at about 1 MHz. The boost is now proportional: 12 times the part
+of a 0.5 uA reference that a copy of the second stage no longer carries.
 
-6.3 Pull-down drew current with no load
----------------------------------------
+6.3 First keeper and first pull-down failed their review
+--------------------------------------------------------
 
-With its threshold at 1.5 times XP3's regulation current, the pull-down
-sank 68 uA at tt with no load, and the quiescent bench read 184 uA. At
-L 1 the copy XP3 reads up to twice high, because its drain sits at a diode
-near 0.8 V while XP2's drain sits at the gate, 1 to 2 V below VIN. The
-threshold was raised to 4 times. The pass path now carries 50.5 uA at tt,
-which is the divider alone, and 59.6 uA at ff_cold against about 55 uA of
-divider (quiescent bench).
+The first keeper was released by the comparator node. While VIN ramped up
+the comparator node stayed low, so the keeper held the clamp off, and a
+start-up into a short drew 151 mA at ss_cold. The first pull-down was
+driven by the second-stage copy above four times its regulation current.
+That copy read up to 3.5 times high cold at 5.5 V, because at L 1 its drain
+sat at a diode while XP2's drain sits at the gate, so with no load it drew
+up to 68 uA at tt before its threshold was raised and up to 40 uA under
+mismatch after. Between the pass turning off and that threshold neither
+device acted, and with 50 uA pushed into VOUT the margin was 11.7 degrees
+at tt. Both were replaced (doc/design_review.rst, RV1 to RV4): the keeper
+now follows the pass current and VOUT, and the pull-down follows the pass
+current.
 
-6.4 Stacked Cc slowed the pull-down
+6.4 Pull-down mirrors in other width bins
+-----------------------------------------
+
+The pull-down's mirrors of W 80 and W 200 against diodes of W 2 read about
+half their ratio, so the chain sinks at most 0.37 mA at ss_cold instead of
+1 mA, and with 500 uA pushed into VOUT the loop lost regulation there.
+Built from unit copies the chain sank the full 1 mA, but its higher gain
+where it takes over from the pass cut that margin to 46.9 degrees at tt. The
+wide devices were kept, the push cases stop at 250 uA, and the sink
+capability is stated as measured. The boost mirror had the same error
+(W 24 against W 1, twice its ratio, 24 to 27 uA of gate sink in limit) and
+is now 12 unit copies (19.0 to 21.0 uA in limit).
+
+6.5 Stacked Cc slowed the pull-down
 -----------------------------------
 
 Doubling Cc with a second MIM layer over the first raised the no-load
 margin at ss, 125 C with low passives from 47.0 to 60.8 degrees, but the
-first stage then moved its output so slowly that the pull-down hardly
+first stage then moved its output so slowly that the first pull-down hardly
 acted. At ss_hot the start-up overshoot took about 900 us to bleed, and the
 30 mA value at the end of a 300 us burst had not settled (load_burst). The
-fix of 6.5 was taken instead.
+fix of 6.6 was taken instead.
 
-6.5 No-load margin at 125 C with low passives
+6.6 No-load margin at 125 C with low passives
 ---------------------------------------------
 
 pm_no_load was 47.0 degrees at ss, 125 C and 3.7 V with low resistors and
@@ -232,8 +273,20 @@ the second-stage current was doubled to 12 uA, which raises the gate pole.
 The crossings then still gave 49.0 degrees at 30 mA at fs, -40 C and 5.5 V.
 Rz was settled at 1.6 MOhm, which puts the zero at 1.9 kHz at tt and
 2.5 kHz at the low-passive crossing. The no-load margin is now 57.2 degrees
-there, and the 30 mA margin is 57.2 degrees at fs, -40 C and 5.5 V and at
-least 62.1 degrees at the four corners.
+there, pm_regulation is at least 55.9 degrees over the crossings and at
+least 62.9 degrees at the four corners.
+
+6.7 Start-up limit with a slow supply ramp
+------------------------------------------
+
+A 10 ms VIN ramp into a shorted output peaks at 114 to 152 mA at I_REXT
+20 uA, and with the pin open a 100 us ramp peaks at 10.5 mA at ss_cold
+against the 8 mA top of isc_open. Below about 2.3 V the comparator cannot
+act while the error amplifier already pulls the gate down, and the doubled
+gate sink of 6.6 makes the short ramp worse (5.8 mA before). This is not
+fixed. An undervoltage lockout that holds the gate at VIN until the limit
+path has supply is the proposed fix, and it stays in signoff/pending until
+it is built and reviewed.
 
 7 Benches
 ===============================================================================
@@ -245,7 +298,7 @@ The function bench put VOUT at -155 mV 0.4 us into the output short, with
 only resistors and capacitors on VOUT. The short resistor's time expression
 gives the step control no breakpoint, and the trapezoidal rule rang against
 the 70 ns output time constant. The bench now integrates with Gear, and
-VOUT stays at or above 9.6 mV over the short's edge at tt (printed as
+VOUT stays at or above 9.2 mV over the short's edge at tt (printed as
 vout_short_edge_mv).
 
 7.2 Ramp too fast for the dropout bench

@@ -14,7 +14,7 @@ Semiconductor), Fig. 1 and Fig. 2.
 
 The IP has no logic, no enable and no trim. Every block is hand-written SPICE
 for ngspice on the SKY130 kit under PDK_ROOT. The design is at transistor
-level and works at every sign-off corner on the schematic. The pass array is
+level and works at every sign-off corner and every crossing on the schematic. The pass array is
 not drawn yet, and the Python model is not built yet (section 6).
 
 ## 1 Design
@@ -34,6 +34,16 @@ RDRAIN at VOUT through an NMOS element into CMP, so the replica sees the pass
 device's own bias down to a floor below 1 V. When the replica current reaches
 the mirrored reference, a comparator turns on a clamp PMOS from VIN to the
 pass gate, and a Miller capacitor across the clamp integrates the error.
+
+Three small circuits bring the error amplifier back from its rails within a
+few microseconds. With the divider as the only load, an output overshoot
+would hold the pass gate at VIN for up to a millisecond. An output pull-down,
+driven by a copy of the pass current, starts as the pass falls below about
+30 uA and sinks up to 0.37 mA (ss, -40 C) to 0.69 mA (ff), so the pass is
+never off for long. A keeper holds the clamp gate at VIN while the pass
+carries under about 250 uA and VOUT is up, because the clamp's Miller
+capacitor would otherwise drag the clamp on when the gate falls from VIN. A
+sink boost of about 6 uA pulls the gate down while the second stage is off.
 
 The block diagram below shows the signal paths.
 
@@ -61,18 +71,19 @@ The block diagram below shows the signal paths.
 ```
 
 The next table lists the blocks, one subcircuit each under spice/, with the
-top cell spice/lulldolimit.spice holding the estimated wire loads. The
-currents are the planned budgets. The quiescent bench measures 59 uA for all
-blocks together at tt and 50.5 uA in the pass path, 110.5 uA in all.
+top cell spice/lulldolimit.spice holding the estimated wire loads (2 pF on
+GATE for the drawn array's gate tree). The quiescent bench measures 72 uA
+for all blocks together at tt and 50.2 uA in the pass path, 123.2 uA in all
+with IBIAS.
 
-| Block        | Function | Current budget |
-|--------------|----------|----------------|
+| Block        | Function | Current |
+|--------------|----------|---------|
 | bias         | three 1 uA outputs mirrored from IBIAS | 1 uA and its outputs |
-| error_amp    | NMOS pair, PMOS second stage, sink bounded at twice its bias, Cc 51 pF with Rz 1.25 MOhm | 15 uA |
+| error_amp    | NMOS pair, PMOS second stage with a 12 uA sink, Cc 51 pF with Rz 1.6 MOhm, sink boost, output pull-down | 7 uA tail, 12 uA second stage, about 3 uA recovery |
 | divider      | 37 res_high_po units, 3.3 V to 1.25 V, end dummies | 50 uA |
 | pass_array   | 500 pass units and 2 replica units of W 8 um, L 1 um, 98 dummies | none |
-| limit_buffer | REXT buffer, pin sink, follower current cap, cascoded return mirror | 21 uA pin, 10.5 uA return |
-| limit_sense  | matching OTA and element, reference mirror, comparator, clamp | 8 uA |
+| limit_buffer | REXT buffer, pin sink, follower current cap from equal units, cascoded return mirror, follower well diodes | 21 uA pin, 10.5 uA return, 3 uA |
+| limit_sense  | matching OTA and element, reference mirror, comparator, clamp and its keeper | 8 uA |
 
 ## 2 Ports
 
@@ -106,56 +117,66 @@ changed on SKY130.
 
 ## 4 Results
 
-The figures below come from the schematic with estimated wire loads, at the
-typical corner (tt, 5.0 V, 27 C), from `signoff sim signoff/lulldolimit.toml
-BENCH --corner tt --samples 0` of the bench named in each row. Where a row
-is judged at 3.7 V and 5.5 V, both ends are given. The last column gives the
-worst value over tt, ss_hot, ss_cold and ff_cold from `signoff run
-signoff/lulldolimit.toml`, also on the schematic. Mismatch rows use 30
-fixed-seed samples at tt (100 for the spread).
+The figures below are from the schematic with estimated wire loads. The tt
+column is the typical corner (tt, 5.0 V, 27 C); where a row is judged at
+3.7 V and 5.5 V both ends are given. The corner column gives the worst value
+over tt, ss_hot, ss_cold and ff_cold. Both come from `signoff run
+signoff/lulldolimit.toml` as CI runs it (`bash .ci/run` in a fresh clone).
+The crossing column gives the worst value over the eleven crossings of
+doc/crossings.rst, from `make crossings`, without mismatch samples. Mismatch
+rows use 30 fixed-seed samples (100 for the spread), at tt unless the row
+lists its corners.
 
-| Row | Bench | Limit | tt | Worst corner |
-|-----|-------|-------|----|--------------|
-| regulation_tt, output error at 30 mA | function | within 2% | 0.083 to 0.087% | |
-| regulation | function | within 3% | 0.083 to 0.087% | 0.096% (ss_cold) |
-| startup | function | at most 500 us | 188.4 us | 241.0 us (ss_hot) |
-| isc_10u | limit | 28.05 to 37.95 mA | 33.5 to 33.8 mA | 34.3 mA (ss_cold, 5.5 V) |
-| isc_20u | limit | 53.55 to 72.45 mA | 63.6 to 63.8 mA | 64.5 mA (ss_cold, 5.5 V) |
-| isc_open | limit | 1.5 to 8 mA | 3.4 to 3.5 mA | 3.4 mA (ff_cold, 3.7 V) |
-| isc_10u_mismatch | limit | 28.05 to 37.95 mA | 32.8 to 34.4 mA | |
-| isc_20u_mismatch | limit | 53.55 to 72.45 mA | 62.4 to 64.7 mA | |
-| isc_15u_spread (stretch) | limit | none | sigma over mean 1.16% | |
-| isc_linearity (stretch) | limit | none | 0.068% | 0.137% |
-| pin_error | pin | within 15 mV | 0.44 to 4.04 mV | 4.86 mV (ss_hot, 5.5 V) |
-| pin_error_mismatch | pin | within 15 mV | -2.86 to 5.96 mV | |
-| dropout | dropout | at most 300 mV | 112 mV | 144.7 mV (ss_hot, judged there) |
-| quiescent | quiescent | at most 150 uA | 110.5 uA | judged at tt |
-| pm_regulation | loop_regulation | at least 45 deg | 68.6 to 84.8 deg | 66.3 deg (ff_cold) |
-| pm_limit | loop_limit | at least 45 deg | 74.0 to 88.8 deg | 69.2 deg (ff_cold) |
-| pm_buffer | loop_buffer | at least 45 deg | 63.3 to 85.8 deg | 60.4 deg (ff_cold) |
-| pm_replica | loop_replica | at least 45 deg | 91.2 to 113.3 deg | 89.3 deg (ss_hot) |
-| undershoot (stretch) | load_step | at most 60 mV | 18.9 mV | 30.6 mV (ss_hot) |
-| isc_pin_short (own) | limit | 80 to 110 mA | 82.8 to 90.4 mA | 81.6 mA (ff_cold, 3.7 V) |
-| rdrain_error (own) | dropout | within 20 mV | 0.62 mV | 1.06 mV (ss_hot) |
-| matching_floor (own) | replica | at most 1.0 V | 0.80 V | 0.94 V (ss_cold) |
-| pm_no_load (own) | loop_regulation | at least 45 deg | 62.9 deg | 57.7 deg (ss_hot) |
-| pm_limit_short_20u (own) | loop_limit | at least 45 deg | 75.2 deg | 70.3 deg (ff_cold) |
-| pm_replica_no_load (own) | loop_replica | at least 45 deg | 95.9 deg | 92.2 deg (ss_hot) |
-| pass_draw (own) | replica | sigma at most 0.5 mV | 0.24 mV | judged at tt |
-| model_agreement | model | within 5% | not built | |
+| Row | Bench | Limit | tt | Worst corner | Worst crossing |
+|-----|-------|-------|----|--------------|----------------|
+| regulation_tt, output error at 30 mA | function | within 2% | 0.105 to 0.114% | | |
+| regulation | function | within 3% | 0.105 to 0.114% | 0.141% (ss_hot) | |
+| startup | function | at most 500 us | 187.9 us | 239.0 us (ss_hot) | |
+| isc_10u | limit | 28.05 to 37.95 mA | 33.5 to 33.8 mA | 34.3 mA (ss_cold, 5.5 V) | 33.1 to 34.3 mA |
+| isc_20u | limit | 53.55 to 72.45 mA | 63.6 to 63.8 mA | 64.5 mA (ss_cold, 5.5 V) | 63.0 to 64.5 mA |
+| isc_open | limit | 1.5 to 8 mA | 3.4 to 3.5 mA | 3.40 to 3.71 mA | 3.27 to 3.75 mA |
+| isc_10u_mismatch | limit | 28.05 to 37.95 mA | 32.6 to 35.1 mA | | |
+| isc_20u_mismatch | limit | 53.55 to 72.45 mA | 62.2 to 65.5 mA | | |
+| isc_15u_spread (stretch) | limit | none | sigma over mean 1.27% | | |
+| isc_linearity (stretch) | limit | none | 0.068% | 0.139% (ff_cold) | 0.157% |
+| pin_error | pin | within 15 mV | 0.43 to 4.02 mV | 4.86 mV (ss_hot, 5.5 V) | 5.35 mV |
+| pin_error_mismatch | pin | within 15 mV | -3.33 to 7.01 mV | | |
+| dropout | dropout | at most 300 mV | 112 mV (not judged) | 144.7 mV (ss_hot, judged there) | 145.3 mV |
+| quiescent | quiescent | at most 150 uA | 123.2 uA | judged at tt | 132.7 uA |
+| pm_regulation | loop_regulation | at least 45 deg | 66.5 to 85.5 deg | 62.9 deg (ss_cold) | 55.9 deg |
+| pm_limit | loop_limit | at least 45 deg | 80.0 to 90.7 deg | 76.4 deg (ff_cold) | 74.4 deg |
+| pm_buffer | loop_buffer | at least 45 deg | 63.0 to 85.7 deg | 59.6 deg (ff_cold) | 61.1 deg |
+| pm_replica | loop_replica | at least 45 deg | 91.9 to 113.3 deg | 89.8 deg (ss_hot) | 84.1 deg |
+| undershoot (stretch) | load_step | at most 60 mV | 14.3 mV | 24.2 mV (ss_hot) | |
+| isc_pin_short (own) | limit | 80 to 110 mA, 30 samples | 88.5 to 101.7 mA | 88.0 to 103.8 mA | 91.7 to 98.8 mA |
+| rdrain_error (own) | dropout | within 20 mV | 0.62 mV | 1.06 mV (ss_hot) | 1.06 mV |
+| matching_floor (own) | replica | at most 1.0 V, 30 samples | 0.81 to 0.83 V | 0.964 V (ss_cold) | 0.981 V |
+| pm_no_load (own) | loop_regulation | at least 45 deg | 71.6 deg | 67.3 deg (ss_hot) | 57.2 deg |
+| pm_limit_short_20u (own) | loop_limit | at least 45 deg | 80.4 deg | 76.8 deg (ff_cold) | 78.4 deg |
+| pm_replica_no_load (own) | loop_replica | at least 45 deg | 96.1 deg | 92.2 deg (ss_hot) | 85.2 deg |
+| pass_draw (own) | pass_draw | sigma at most 0.5 mV | 0.23 mV | judged at tt | |
+| burst_dip (own) | load_burst | at most 100 mV | 18.8 to 19.0 mV | 31.6 mV (ss_hot) | 40.1 mV |
+| pm_push (own) | loop_regulation | at least 45 deg | 63.5 to 83.7 deg | 52.6 deg (ss_cold) | 48.6 deg |
+| startup_short (own) | short_start | at most 80 mA | 6.5 to 64.1 mA | 65.2 mA (ff_cold) | 65.2 mA |
+| model_agreement | model | within 5% | not built | | |
 
 The own rows come from the design review (doc/design_review.rst). Every loop
 is measured by Tian's double injection at a probe inside the IP, with the
 DC path closed, and benches/loopgain.py turns the two runs into a margin.
+A 10 ms supply ramp into a shorted output is not yet limited (section 6).
 
-The plots below were made by `make plots` from the tt runs of the function
-and limit benches, on the schematic. The first shows start-up into 110 Ohm
-and 1 uF, a 200 us short to VSS and recovery, and the second the limit
-against I_REXT with the pin open and at 5 to 20 uA.
+The plots below were made by `make plots` from the tt runs of the function,
+limit and load_burst benches, on the schematic. The first shows start-up
+into 110 Ohm and 1 uF, a 200 us short to VSS and recovery, the second the
+limit against I_REXT with the pin open and at 5 to 20 uA, and the third
+30 mA applied 1 ms after start-up, released, and applied again 300 us
+later.
 
 ![Start-up, short and recovery at tt](doc/function_tt.png)
 
 ![Short-circuit current against I_REXT at tt](doc/limit_tt.png)
+
+![30 mA bursts after start-up and after a release at tt](doc/load_burst_tt.png)
 
 ## 5 Use
 
@@ -175,6 +196,12 @@ each configuration in signoff/, and the pending list.
 
     make test
 
+Outside CI, `make crossings` runs each block's shortest bench at the
+crossings of the specification's ranges and rewrites doc/crossings.rst, and
+`make plots` remakes the plots of section 4.
+
+    make crossings
+
 `.ci/run` installs the Python packages (and make, if missing) and then runs
 `make test`. Design failures met so far, with their causes and fixes, are in
 doc/failures.rst.
@@ -187,6 +214,11 @@ The following parts are not built yet, and are listed in signoff/pending.
    noise, with its model bench (rows model_agreement and model_sigma).
 2. The drawn pass_array (common-centroid, one ring of dummies), its DRC, LVS
    and extraction, and the rows re-simulated on the extracted array.
-3. The planted faults.
-4. Each block's shortest bench at the crossings of the specification's
-   ranges.
+3. The second circuit fault, which must move a figure of the model, and the
+   layout fault. The first circuit fault (swapped matching-amplifier
+   inputs) is built and caught by rdrain_error.
+4. An undervoltage lockout. While VIN ramps slowly (10 ms) into a shorted
+   output the supply current peaks at 114 to 152 mA, because below about
+   2.3 V the comparator cannot act while the error amplifier already pulls
+   the gate down. With a 100 us ramp and the pin open the peak is 10.5 mA
+   at ss_cold.

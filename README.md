@@ -14,8 +14,9 @@ Semiconductor), Fig. 1 and Fig. 2.
 
 The IP has no logic, no enable and no trim. Every block is hand-written SPICE
 for ngspice on the SKY130 kit under PDK_ROOT. The design is at transistor
-level and works at every sign-off corner and every crossing on the schematic. The pass array is
-not drawn yet, and the Python model is not built yet (section 6).
+level and works at every sign-off corner and every crossing on the
+schematic. The pass array is not drawn yet, the Python model is not built
+yet, and a slow supply ramp into a short is not yet limited (section 6).
 
 ## 1 Design
 

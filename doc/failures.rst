@@ -212,6 +212,23 @@ the gate never sits at VIN for long and an overshoot is removed at up to
 the corners (ss_hot) and 40.1 mV at the crossings (load_burst, schematic).
 The own row burst_dip holds them to 100 mV.
 
+The next table gives the dips after start-up and after a release at each
+corner, before the fix (the first circuit with the same bench) and after it
+(`signoff run`, schematic).
+
+=========  ===================  ===================
+Corner     Before (mV)          After (mV)
+=========  ===================  ===================
+tt         811.5 and 672.7      19.0 and 18.8
+ss_hot     1059.8 and 1016.5    31.6 and 30.7
+ss_cold    723.4 and 219.6      14.1 and 13.8
+ff_cold    544.6 and 155.8      14.8 and 14.7
+=========  ===================  ===================
+
+The 1 to 30 mA load step's undershoot went from 18.9 to 14.3 mV at tt and
+from 30.6 to 24.2 mV at ss_hot, and start-up from 188.4 to 187.9 us at tt
+and from 241.0 to 239.0 us at ss_hot (load_step and function benches).
+
 6.2 Switched sink boost oscillated
 ----------------------------------
 

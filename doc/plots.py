@@ -31,22 +31,32 @@ def figures(log):
     return found
 
 
-def plot_function(run, out):
-    data = np.loadtxt(run / "function.txt")
+def plot_waveforms(path, out, title, traces, vout_range=None, time_range=None):
+    """VOUT above, and traces (wrdata column, label, colour) below."""
+    data = np.loadtxt(path)
     time_us = data[:, 0] * 1e6
     fig, axes = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
     axes[0].plot(time_us, data[:, 1], color="tab:blue")
+    if vout_range:
+        axes[0].set_ylim(*vout_range)
     axes[0].set_ylabel("VOUT (V)")
-    axes[0].set_title("Start-up, 200 us short and recovery, 110 Ohm, tt, schematic")
-    axes[1].plot(time_us, data[:, 3], color="tab:red", label="GATE")
-    axes[1].plot(time_us, data[:, 9], color="tab:green", label="REXT")
+    axes[0].set_title(title)
+    for column, label, colour in traces:
+        axes[1].plot(time_us, data[:, 2 * column + 1], color=colour, label=label)
     axes[1].set_ylabel("V")
     axes[1].set_xlabel("time (us)")
     axes[1].legend(loc="lower right", fontsize=8)
     for axis in axes:
+        if time_range:
+            axis.set_xlim(*time_range)
         axis.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(out, dpi=80)
+
+
+def plot_function(run, out):
+    plot_waveforms(run / "function.txt", out, "Start-up, 200 us short and recovery, 110 Ohm, tt, schematic",
+                   [(1, "GATE", "tab:red"), (4, "REXT", "tab:green")])
 
 
 def plot_limit(log, out):
@@ -68,23 +78,9 @@ def plot_limit(log, out):
 
 
 def plot_burst(run, out):
-    data = np.loadtxt(run / "load_burst.txt")
-    time_us = data[:, 0] * 1e6
-    fig, axes = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
-    axes[0].plot(time_us, data[:, 1], color="tab:blue")
-    axes[0].set_ylim(3.2, 3.4)
-    axes[0].set_ylabel("VOUT (V)")
-    axes[0].set_title("30 mA bursts after start-up and after a release, tt, schematic")
-    axes[1].plot(time_us, data[:, 3], color="tab:red", label="GATE")
-    axes[1].plot(time_us, data[:, 9], color="tab:purple", label="clamp gate")
-    axes[1].set_ylabel("V")
-    axes[1].set_xlabel("time (us)")
-    axes[1].legend(loc="lower right", fontsize=8)
-    for axis in axes:
-        axis.set_xlim(900, 2100)
-        axis.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(out, dpi=80)
+    plot_waveforms(run / "load_burst.txt", out, "30 mA bursts after start-up and after a release, tt, schematic",
+                   [(1, "GATE", "tab:red"), (4, "clamp gate", "tab:purple")],
+                   vout_range=(3.2, 3.4), time_range=(900, 2100))
 
 
 def main(argv):

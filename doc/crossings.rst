@@ -335,10 +335,10 @@ fs_hot_5v5   88.37             91.78
 
 The next table gives each row of the limit bench at every crossing.
 
-===========  ==============  ==============  =============  ==================  ==================  ==============  =================  =============================================
+===========  ==============  ==============  =============  ==================  ==================  ==============  =================  ==================
 Crossing     isc_10u (mA)    isc_20u (mA)    isc_open (mA)  isc_10u_tight (mA)  isc_20u_tight (mA)  isc_15u_spread  isc_linearity (%)  isc_pin_short (mA)
-===========  ==============  ==============  =============  ==================  ==================  ==============  =================  =============================================
-Limit        28.05 to 37.95  53.55 to 72.45  1.5 to 8       30.36 to 35.64      57.96 to 68.04      none            none               80 to 110 (tt, ss_hot, ss_cold, ff_cold only)
+===========  ==============  ==============  =============  ==================  ==================  ==============  =================  ==================
+Limit        28.05 to 37.95  53.55 to 72.45  1.5 to 8       30.36 to 35.64      57.96 to 68.04      none            none               80 to 110
 ss_cold_low  33.79           63.962          3.6206         33.79               63.962              48.868          0.014156           92.264
 ss_hot_low   33.392          63.41           3.4294         33.392              63.41               48.389          0.025523           92.044
 ff_hot_high  33.188          63.131          3.2774         33.188              63.131              48.15           0.016407           92.001
@@ -350,13 +350,12 @@ fs_cold_3v7  33.842          64.061          3.627          33.842              
 fs_cold_5v5  34.304          64.508          3.751          34.304              64.508              49.427          0.15714            98.812
 fs_hot_3v7   33.436          63.504          3.4344         33.436              63.504              48.456          0.029767           92.287
 fs_hot_5v5   33.688          63.586          3.506          33.688              63.586              48.653          0.13153            96.603
-===========  ==============  ==============  =============  ==================  ==================  ==============  =================  =============================================
+===========  ==============  ==============  =============  ==================  ==================  ==============  =================  ==================
 
 Row isc_10u_tight is a stretch row and gates nothing. Row isc_20u_tight is a
 stretch row and gates nothing. Row isc_15u_spread limits the sigma/mean over
 100 mismatch samples, so one run per crossing prints the figure with no bound.
-Row isc_linearity is a stretch row and gates nothing. Row isc_pin_short binds
-at tt, ss_hot, ss_cold, ff_cold only, so it is printed here and gates nothing.
+Row isc_linearity is a stretch row and gates nothing.
 
 4.11 short_start (the whole limit path at start-up)
 -------------------------------------------------------------------------------
@@ -386,33 +385,33 @@ fs_hot_5v5   63.943
 The next table gives the range of each row over all 11 crossings and the
 crossings at which signoff judged it missed.
 
-========================  ===============  =============================================  ========  ========  =========
-Row                       Bench            Limit                                          Least     Greatest  Missed at
-========================  ===============  =============================================  ========  ========  =========
-quiescent (uA)            quiescent        max 150 (tt only)                              112.62    132.66    none
-pm_regulation (deg)       loop_regulation  min 45                                         55.87     85.75     none
-pm_no_load (deg)          loop_regulation  min 45                                         57.15     77.53     none
-pm_push (deg)             loop_regulation  min 45                                         48.63     84.29     none
-burst_dip (mV)            load_burst       max 100                                        12.915    40.124    none
-dropout (mV)              dropout          max 300 (ss_hot only)                          87.285    145.3     none
-rdrain_error (mV)         dropout          -20 to 20                                      0.38204   1.0614    none
-pin_error (mV)            pin              -15 to 15                                      0.085738  5.3456    none
-pm_buffer (deg)           loop_buffer      min 45                                         61.09     86.56     none
-matching_floor (V)        replica          max 1                                          0.627     0.98061   none
-pm_limit (deg)            loop_limit       min 45                                         74.43     92.89     none
-pm_limit_short_20u (deg)  loop_limit       min 45                                         78.42     84.24     none
-pm_replica (deg)          loop_replica     min 45                                         84.08     121.53    none
-pm_replica_no_load (deg)  loop_replica     min 45                                         85.18     103.93    none
-isc_10u (mA)              limit            28.05 to 37.95                                 33.136    34.304    none
-isc_20u (mA)              limit            53.55 to 72.45                                 63.028    64.508    none
-isc_open (mA)             limit            1.5 to 8                                       3.2669    3.751     none
-isc_10u_tight (mA)        limit            30.36 to 35.64                                 33.136    34.304    none
-isc_20u_tight (mA)        limit            57.96 to 68.04                                 63.028    64.508    none
-isc_15u_spread            limit            none                                           48.073    49.427    none
-isc_linearity (%)         limit            none                                           0.012669  0.15714   none
-isc_pin_short (mA)        limit            80 to 110 (tt, ss_hot, ss_cold, ff_cold only)  91.718    98.812    none
-startup_short (mA)        short_start      max 80                                         3.633     65.207    none
-========================  ===============  =============================================  ========  ========  =========
+========================  ===============  =====================  ========  ========  =========
+Row                       Bench            Limit                  Least     Greatest  Missed at
+========================  ===============  =====================  ========  ========  =========
+quiescent (uA)            quiescent        max 150 (tt only)      112.62    132.66    none
+pm_regulation (deg)       loop_regulation  min 45                 55.87     85.75     none
+pm_no_load (deg)          loop_regulation  min 45                 57.15     77.53     none
+pm_push (deg)             loop_regulation  min 45                 48.63     84.29     none
+burst_dip (mV)            load_burst       max 100                12.915    40.124    none
+dropout (mV)              dropout          max 300 (ss_hot only)  87.285    145.3     none
+rdrain_error (mV)         dropout          -20 to 20              0.38204   1.0614    none
+pin_error (mV)            pin              -15 to 15              0.085738  5.3456    none
+pm_buffer (deg)           loop_buffer      min 45                 61.09     86.56     none
+matching_floor (V)        replica          max 1                  0.627     0.98061   none
+pm_limit (deg)            loop_limit       min 45                 74.43     92.89     none
+pm_limit_short_20u (deg)  loop_limit       min 45                 78.42     84.24     none
+pm_replica (deg)          loop_replica     min 45                 84.08     121.53    none
+pm_replica_no_load (deg)  loop_replica     min 45                 85.18     103.93    none
+isc_10u (mA)              limit            28.05 to 37.95         33.136    34.304    none
+isc_20u (mA)              limit            53.55 to 72.45         63.028    64.508    none
+isc_open (mA)             limit            1.5 to 8               3.2669    3.751     none
+isc_10u_tight (mA)        limit            30.36 to 35.64         33.136    34.304    none
+isc_20u_tight (mA)        limit            57.96 to 68.04         63.028    64.508    none
+isc_15u_spread            limit            none                   48.073    49.427    none
+isc_linearity (%)         limit            none                   0.012669  0.15714   none
+isc_pin_short (mA)        limit            80 to 110              91.718    98.812    none
+startup_short (mA)        short_start      max 80                 3.633     65.207    none
+========================  ===============  =====================  ========  ========  =========
 
 No row was judged missed at any crossing.
 

@@ -96,9 +96,9 @@ def limit_text(row):
     return "none"
 
 
-def bound_text(row, source):
+def bound_text(row, source, locked):
     """The limit, with the corners that it binds at when the specification names fewer."""
-    if "corners" in source:
+    if not crossings.binds_everywhere(source, locked):
         return f"{limit_text(row)} ({', '.join(source['corners'])} only)"
     return limit_text(row)
 
@@ -176,7 +176,7 @@ def results(config, out, names):
 
         lines += paragraph(f"The next table gives each row of the {bench} bench at every crossing.")
         header = ["Crossing"] + [titled(row) for row in bench_rows]
-        body = [["Limit"] + [bound_text(row, sources[row["name"]]) for row in bench_rows]]
+        body = [["Limit"] + [bound_text(row, sources[row["name"]], locked) for row in bench_rows]]
         for name in names:
             line = [name]
             for row in bench_rows:
@@ -196,11 +196,11 @@ def results(config, out, names):
         notes = []
         for row in bench_rows:
             source = sources[row["name"]]
-            if "corners" in source:
+            if not crossings.binds_everywhere(source, locked):
                 notes.append(f"Row {row['name']} binds at {', '.join(source['corners'])} only, so it is printed here and gates nothing.")
             if "statistic" in source:
                 notes.append(f"Row {row['name']} limits the {source['statistic']} over {source['samples']} mismatch samples, so one run per crossing prints the figure with no bound.")
-            elif row.get("stretch") and "corners" not in source:
+            elif row.get("stretch") and crossings.binds_everywhere(source, locked):
                 notes.append(f"Row {row['name']} is a stretch row and gates nothing.")
         lines += paragraph(" ".join(notes)) if notes else []
 
@@ -209,7 +209,7 @@ def results(config, out, names):
             least = min((float(e["Least"]) for e in found if e["Least"]), default=None)
             greatest = max((float(e["Greatest"]) for e in found if e["Greatest"]), default=None)
             missed = [name for name in names if tables[name].get(row["about"], {}).get("Status", "").startswith("missed")]
-            summary.append([titled(row), bench, bound_text(row, sources[row["name"]]),
+            summary.append([titled(row), bench, bound_text(row, sources[row["name"]], locked),
                             f"{least:.5g}" if least is not None else "none",
                             f"{greatest:.5g}" if greatest is not None else "none",
                             ", ".join(missed) if missed else "none"])

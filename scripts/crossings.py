@@ -78,7 +78,17 @@ def corners(locked):
     return out
 
 
-def crossing_row(row):
+def binds_everywhere(row, locked):
+    """True unless the row names fewer corners than the locked file has.
+
+    A sampled row lists every corner only so that its samples run at each of
+    them, and it binds at the crossings like a plain row.
+    """
+    names = {corner["name"] for corner in locked["corner"]}
+    return "corners" not in row or set(row["corners"]) >= names
+
+
+def crossing_row(row, locked):
     """A row as it is judged at the crossings, or None when it has no bench here.
 
     Every crossing carries its own supply, so an `at` of vdd goes. A row bound
@@ -94,8 +104,10 @@ def crossing_row(row):
     if at:
         row["at"] = at
     row.pop("samples", None)
+    fewer = not binds_everywhere(row, locked)
     if row.pop("corners", None) is not None:
         row.pop("reason", None)
+    if fewer:
         row["stretch"] = True
     if row.pop("statistic", None) is not None:
         row.pop("min", None)
@@ -113,7 +125,7 @@ def rows(own, locked):
     out = []
     seen = set()
     for source in locked.get("spec", []) + own.get("spec", []):
-        row = crossing_row(source)
+        row = crossing_row(source, locked)
         if row is None:
             continue
         key = json.dumps({k: v for k, v in row.items() if k not in ("name", "about")}, sort_keys=True)

@@ -4,9 +4,10 @@
 
 CONFIG  := signoff/lulldolimit.toml
 PYTHON  ?= python3
+PDK_ROOT ?= /opt/pdk
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: typical test unit signoff pending plots crossings clean
+.PHONY: typical test unit layout signoff pending plots crossings clean
 
 # ----------------------------------------------------------------------------
 # Main job: the whole regulator at the typical corner
@@ -21,7 +22,7 @@ typical:
 # Tests, as CI runs them
 # ----------------------------------------------------------------------------
 
-test: unit signoff pending
+test: unit build/pass_array.gds signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -38,6 +39,23 @@ pending:
 	@cat signoff/pending
 
 # ----------------------------------------------------------------------------
+# Layout of the pass array
+# ----------------------------------------------------------------------------
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/pass_array.gds
+	$(PYTHON) layout/picture.py build/pass_array.gds doc/pass_array_layout.png
+
+# Magic carries on after an error in a sourced script, so the GDS is removed
+# first and its absence is the failure.
+build/pass_array.gds: layout/pass_array.tcl
+	@mkdir -p build
+	rm -f $@
+	echo "source layout/pass_array.tcl" | $(MAGIC) > build/pass_array.magic.log 2>&1
+	@test -s $@ || { tail -n 20 build/pass_array.magic.log; echo "layout: no $@"; exit 1; }
+
+# ----------------------------------------------------------------------------
 # Datasheet plots, from typical runs
 # ----------------------------------------------------------------------------
 
@@ -51,15 +69,20 @@ plots:
 # Corner crossings, outside CI
 # ----------------------------------------------------------------------------
 
-# A missed row still lets the record be written, and the target then fails.
+# The schematic runs first, because the extracted run takes the limit bench
+# to its worst crossings.  A missed row still lets the record be written, and
+# the target then fails.
 CROSSINGS     := build/crossings.toml
 CROSSINGS_OUT := build/signoff/crossings
+EXTRACTED     := build/crossings_extracted.toml
+EXTRACTED_OUT := build/signoff/crossings_extracted
 
-crossings:
-	rm -rf $(CROSSINGS_OUT)
+crossings: build/pass_array.gds
+	rm -rf $(CROSSINGS_OUT) $(EXTRACTED_OUT)
 	@status=0; \
 	$(PYTHON) scripts/crossings.py $(CROSSINGS) --run $(CROSSINGS_OUT) || status=$$?; \
-	$(PYTHON) doc/crossings_tables.py $(CROSSINGS) $(CROSSINGS_OUT) doc/crossings.rst || exit 1; \
+	$(PYTHON) scripts/crossings.py $(EXTRACTED) --run $(EXTRACTED_OUT) --extracted $(CROSSINGS_OUT) || status=$$?; \
+	$(PYTHON) doc/crossings_tables.py doc/crossings.rst $(CROSSINGS) $(CROSSINGS_OUT) $(EXTRACTED) $(EXTRACTED_OUT) || exit 1; \
 	exit $$status
 
 clean:

@@ -27,7 +27,7 @@ RLOAD vout 0 r='3.3 / (1n + 30m*(time < tfirst ? 0 : time < tfirst + 1u ? (time 
 
 .control
 save v(vout) v(xdut.gate) v(xdut.xea.n1) v(xdut.xea.cx) v(xdut.xls.clg) v(xdut.xls.cmp)
-tran 0.1u 2710u 0 0.2u
+tran 0.1u 2710u 0 0.5u
 
 * settled 30 mA value at the end of the long burst, and the lowest VOUT
 * during each burst

@@ -23,7 +23,7 @@ RLOAD vout 0 r='3.3 / (1n + (time < tstep ? 1m : time < tstep + 1u ? 1m + 29m*(t
 
 .control
 save v(vout)
-tran 0.1u 3m 0 0.2u
+tran 0.1u 3m 0 0.5u
 
 * step, 1 to 30 mA
 let vlight = -1

@@ -11,8 +11,8 @@ REXT  rext 0 62.5k
 XDUT vin 0 vout rext vref ibias lulldolimit
 
 * output held through 50 mOhm, 1 uF with 20 mOhm beside it
-* VOUT rises from 0 to 3.4 V in 200 s
-VHOLD vhold 0 pwl(0 0 1 0 201 3.4)
+* VOUT rises from 0 to 3.4 V, slowest from 0.7 to 1.2 V where the floor lies
+VHOLD vhold 0 pwl(0 0 1 0 3 0.7 33 1.2 42 3.4)
 RHOLD vhold vout 50m
 CO    vesr 0 1u
 RESR  vout vesr 20m
@@ -20,10 +20,10 @@ RESR  vout vesr 20m
 .control
 save v(vout) v(xdut.voutp) v(xdut.rdrain) i(v.xdut.vird) i(vhold)
 
-* VOUT rises at 17 mV/s, so each step starts from the last solution and the
-* figures read as those of a DC sweep, which would run a gmin ladder at every
-* point
-tran 200m 201 0 200m
+* VOUT rises at 17 mV/s across the floor and 250 mV/s above it, so each
+* step starts from the last solution and the figures read as those of a DC
+* sweep, which would run a gmin ladder at every point
+tran 200m 42 0 200m
 
 * an unfinished ramp leaves the floor unchecked
 if vecmax(v(vout)) < 3.39

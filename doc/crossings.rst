@@ -9,8 +9,9 @@ transistors, the passives, the supply and the temperature together in the
 direction that is usually worst. The specification's ranges allow other
 combinations, and a block can depend on one of them in a way that the four
 corners never show. Each block's shortest testbench is therefore run once at
-these crossings, outside CI. The record below is on the schematic and is
-remade on the final circuit.
+these crossings, outside CI. Section 4 gives every bench on the schematic,
+and section 5 the benches that the pass array bears on, run again on its
+extraction.
 
 1 Crossings
 ===============================================================================
@@ -56,8 +57,9 @@ fs_hot_5v5     fs       125 C   5.5 V    typical
 ===============================================================================
 
 Each block is run through its shortest testbench, and the whole limit path
-through the limit bench. The benches are the sign-off decks under benches/,
-unchanged. The next table gives the benches and the blocks that they cover.
+through the limit and limit_pin benches. The benches are the sign-off decks
+under benches/, unchanged. The next table gives the benches and the blocks that
+they cover.
 
 ===============  ====================
 Bench            Block
@@ -72,6 +74,7 @@ replica          limit_sense
 loop_limit       limit_sense
 loop_replica     limit_sense
 limit            whole limit path
+limit_pin        whole limit path, pin shorted
 short_start      whole limit path at start-up
 ===============  ====================
 
@@ -108,25 +111,38 @@ crossing, writes its spec/table.md under build/signoff/crossings/CROSSING,
 and prints the figures of every bench, load_burst among them, into
 CROSSING.log beside it.
 The target fails when a row is missed or a run fails, after the record has
-been written. A whole run took about 3 minutes on 8 cores shared with other
-work.
+been written. The schematic run took 2.2 minutes and the extracted run 17.5
+minutes on 8 cores, of which each run used four.
 
-The source is the schematic of every block (``spice/*.spice``) with the top
-cell's estimated wire loads: 0.15 Ohm straps to the pass array's source and
-drain, 2 Ohm to the blocks' supply, 2 pF on each strap, 2 pF on GATE for the
-drawn array's gate tree and 0.1 pF on RDRAIN and IREF. No layout is extracted yet.
+The source of section 4 is the schematic of every block (``spice/*.spice``)
+with the top cell's estimated wire loads outside the pass array: 0.15 Ohm
+straps to its source and drain, which also stand for the straps inside it
+that a capacitance-only extraction leaves out, 2 Ohm to the blocks' supply,
+0.5 pF on each strap, 0.2 pF on GATE and 50 fF on RDRAIN for the runs from
+the array's edge to their blocks, and 0.1 pF on IREF. On the schematic the
+pass array carries no wiring capacitance of its own.
+
+The same target then writes build/crossings_extracted.toml, which adds the
+drawn pass_array (layout/pass_array.tcl, extracted by Magic with
+capacitance only) as signoff/lulldolimit.toml does, and runs on it the
+benches that the array bears on: dropout, replica, loop_regulation and
+loop_replica at every crossing, and limit at the crossings that gave the
+lowest and the highest figure of each bounded limit row in section 4. The
+extracted array has 600 transistors, each with its own mismatch draw, and
+about 0.9 pF from GATE to VIN and 0.6 pF from GATE to VOUT in its wiring.
 
 .. Everything below is written by doc/crossings_tables.py.
 
-4 Results
+4 Results on the schematic
 ===============================================================================
 
 The tables of this section are written by doc/crossings_tables.py from the
 output of make crossings (each crossing's spec/table.md and log under
-build/signoff/crossings). Each figure is the worst value that signoff found for
-the row at that crossing, in the unit given with the row's name. A row that
-signoff judged missed at a crossing is marked **MISS**, and a run that failed
-is marked **FAILED**.
+build/signoff/crossings). The source is the schematic of every block with the
+top cell's estimated wire loads. Each figure is the worst value that signoff
+found for the row at that crossing, in the unit given with the row's name. A
+row that signoff judged missed at a crossing is marked **MISS**, and a run that
+failed is marked **FAILED**.
 
 4.1 quiescent (bias)
 -------------------------------------------------------------------------------
@@ -161,17 +177,17 @@ The next table gives each row of the loop_regulation bench at every crossing.
 Crossing     pm_regulation (deg)  pm_no_load (deg)  pm_push (deg)
 ===========  ===================  ================  =============
 Limit        min 45               min 45            min 45
-ss_cold_low  73.71                72.73             50
-ss_hot_low   74.28                57.15             48.63
-ff_hot_high  77.78                67.75             68.83
-sf_cold_3v7  69.71                76.8              63.92
-sf_cold_5v5  57.88                64.89             68.88
-sf_hot_3v7   79.11                63.31             61.22
-sf_hot_5v5   70.19                71.28             71.59
-fs_cold_3v7  68.62                77.31             56.83
-fs_cold_5v5  55.87                77.53             58.32
-fs_hot_3v7   79.34                63.78             59.32
-fs_hot_5v5   68.59                62.85             70.38
+ss_cold_low  76.32                72.79             50.07
+ss_hot_low   74.36                57.18             48.65
+ff_hot_high  79.83                67.79             69.04
+sf_cold_3v7  72.95                76.86             64.16
+sf_cold_5v5  62.39                65.19             69.26
+sf_hot_3v7   79.19                63.34             61.25
+sf_hot_5v5   73.25                71.41             71.8
+fs_cold_3v7  72.05                77.37             56.88
+fs_cold_5v5  60.49                77.6              58.55
+fs_hot_3v7   79.43                63.81             59.35
+fs_hot_5v5   71.79                62.89             70.48
 ===========  ===================  ================  =============
 
 4.3 load_burst (error_amp and divider)
@@ -183,17 +199,17 @@ The next table gives each row of the load_burst bench at every crossing.
 Crossing     burst_dip (mV)
 ===========  ==============
 Limit        max 100
-ss_cold_low  17.654
-ss_hot_low   40.124
-ff_hot_high  30.676
-sf_cold_3v7  15.495
-sf_cold_5v5  13.787
-sf_hot_3v7   34.13
-sf_hot_5v5   27.479
-fs_cold_3v7  14.41
-fs_cold_5v5  13.02
-fs_hot_3v7   36.597
-fs_hot_5v5   26.773
+ss_cold_low  17.679
+ss_hot_low   40.025
+ff_hot_high  31.036
+sf_cold_3v7  15.44
+sf_cold_5v5  13.347
+sf_hot_3v7   34.359
+sf_hot_5v5   27.333
+fs_cold_3v7  14.339
+fs_cold_5v5  12.765
+fs_hot_3v7   38.089
+fs_hot_5v5   26.724
 ===========  ==============
 
 4.4 dropout (pass_array)
@@ -273,17 +289,17 @@ The next table gives each row of the replica bench at every crossing.
 Crossing     matching_floor (V)
 ===========  ==================
 Limit        max 1
-ss_cold_low  0.95001
-ss_hot_low   0.7562
-ff_hot_high  0.68819
-sf_cold_3v7  0.8548
-sf_cold_5v5  0.84121
-sf_hot_3v7   0.65759
-sf_hot_5v5   0.627
-fs_cold_3v7  0.98061
-fs_cold_5v5  0.96022
-fs_hot_3v7   0.7868
-fs_hot_5v5   0.74941
+ss_cold_low  0.95144
+ss_hot_low   0.7581
+ff_hot_high  0.63656
+sf_cold_3v7  0.85476
+sf_cold_5v5  0.84144
+sf_hot_3v7   0.63652
+sf_hot_5v5   0.56657
+fs_cold_3v7  0.98145
+fs_cold_5v5  0.95812
+fs_hot_3v7   0.7881
+fs_hot_5v5   0.74811
 ===========  ==================
 
 4.8 loop_limit (limit_sense)
@@ -295,17 +311,17 @@ The next table gives each row of the loop_limit bench at every crossing.
 Crossing     pm_limit (deg)  pm_limit_short_20u (deg)
 ===========  ==============  ========================
 Limit        min 45          min 45
-ss_cold_low  78.58           80.03
-ss_hot_low   74.62           79.27
-ff_hot_high  78.01           83.16
-sf_cold_3v7  79.1            81.56
-sf_cold_5v5  80.93           81.3
-sf_hot_3v7   74.43           79.67
-sf_hot_5v5   76.79           78.42
-fs_cold_3v7  82.93           84.24
-fs_cold_5v5  83.65           83.77
-fs_hot_3v7   77.44           82.08
-fs_hot_5v5   79.82           80.63
+ss_cold_low  79.5            80.88
+ss_hot_low   75.27           79.86
+ff_hot_high  78.65           83.74
+sf_cold_3v7  80.19           82.53
+sf_cold_5v5  82.07           82.3
+sf_hot_3v7   75.12           80.3
+sf_hot_5v5   77.53           79.09
+fs_cold_3v7  83.78           85.01
+fs_cold_5v5  84.34           84.57
+fs_hot_3v7   78.03           82.62
+fs_hot_5v5   80.46           81.21
 ===========  ==============  ========================
 
 4.9 loop_replica (limit_sense)
@@ -317,17 +333,17 @@ The next table gives each row of the loop_replica bench at every crossing.
 Crossing     pm_replica (deg)  pm_replica_no_load (deg)
 ===========  ================  ========================
 Limit        min 45            min 45
-ss_cold_low  91.74             94.06
-ss_hot_low   84.08             85.18
-ff_hot_high  90.44             94.01
-sf_cold_3v7  95.52             100.68
-sf_cold_5v5  96.72             103.78
-sf_hot_3v7   86.28             89.5
-sf_hot_5v5   86.62             91.61
-fs_cold_3v7  97.49             100.88
-fs_cold_5v5  98.81             103.93
-fs_hot_3v7   87.96             89.62
-fs_hot_5v5   88.37             91.78
+ss_cold_low  92.25             94.48
+ss_hot_low   84.54             85.59
+ff_hot_high  90.87             94.35
+sf_cold_3v7  96.08             101.08
+sf_cold_5v5  97.31             104.18
+sf_hot_3v7   86.77             89.88
+sf_hot_5v5   87.13             91.98
+fs_cold_3v7  97.96             101.27
+fs_cold_5v5  99.32             104.32
+fs_hot_3v7   88.38             89.99
+fs_hot_5v5   88.82             92.14
 ===========  ================  ========================
 
 4.10 limit (the whole limit path)
@@ -335,29 +351,51 @@ fs_hot_5v5   88.37             91.78
 
 The next table gives each row of the limit bench at every crossing.
 
-===========  ==============  ==============  =============  ==================  ==================  ==============  =================  ==================
-Crossing     isc_10u (mA)    isc_20u (mA)    isc_open (mA)  isc_10u_tight (mA)  isc_20u_tight (mA)  isc_15u_spread  isc_linearity (%)  isc_pin_short (mA)
-===========  ==============  ==============  =============  ==================  ==================  ==============  =================  ==================
-Limit        28.05 to 37.95  53.55 to 72.45  1.5 to 8       30.36 to 35.64      57.96 to 68.04      none            none               80 to 110
-ss_cold_low  33.79           63.962          3.6206         33.79               63.962              48.868          0.014156           92.264
-ss_hot_low   33.392          63.41           3.4294         33.392              63.41               48.389          0.025523           92.044
-ff_hot_high  33.188          63.131          3.2774         33.188              63.131              48.15           0.016407           92.001
-sf_cold_3v7  33.434          63.507          3.3501         33.434              63.507              48.465          0.016499           91.863
-sf_cold_5v5  33.893          63.979          3.4625         33.893              63.979              48.958          0.15559            97.507
-sf_hot_3v7   33.136          63.028          3.2669         33.136              63.028              48.073          0.012669           91.718
-sf_hot_5v5   33.388          63.157          3.3306         33.388              63.157              48.289          0.13432            95.611
-fs_cold_3v7  33.842          64.061          3.627          33.842              64.061              48.943          0.015427           92.637
-fs_cold_5v5  34.304          64.508          3.751          34.304              64.508              49.427          0.15714            98.812
-fs_hot_3v7   33.436          63.504          3.4344         33.436              63.504              48.456          0.029767           92.287
-fs_hot_5v5   33.688          63.586          3.506          33.688              63.586              48.653          0.13153            96.603
-===========  ==============  ==============  =============  ==================  ==================  ==============  =================  ==================
+===========  ==============  ==============  =============  ==================  ==================  ==============  =================
+Crossing     isc_10u (mA)    isc_20u (mA)    isc_open (mA)  isc_10u_tight (mA)  isc_20u_tight (mA)  isc_15u_spread  isc_linearity (%)
+===========  ==============  ==============  =============  ==================  ==================  ==============  =================
+Limit        28.05 to 37.95  53.55 to 72.45  1.5 to 8       30.36 to 35.64      57.96 to 68.04      none            none
+ss_cold_low  33.783          63.961          3.6206         33.783              63.961              48.864          0.017078
+ss_hot_low   33.395          63.413          3.4294         33.395              63.413              48.389          0.026145
+ff_hot_high  33.179          63.124          3.2774         33.179              63.124              48.151          0.025366
+sf_cold_3v7  33.444          63.505          3.3501         33.444              63.505              48.476          0.016962
+sf_cold_5v5  33.88           63.977          3.4625         33.88               63.977              48.951          0.15136
+sf_hot_3v7   33.134          63.031          3.2669         33.134              63.031              48.079          0.013671
+sf_hot_5v5   33.392          63.154          3.3307         33.392              63.154              48.283          0.14056
+fs_cold_3v7  33.848          64.057          3.627          33.848              64.057              48.938          0.030142
+fs_cold_5v5  34.312          64.505          3.751          34.312              64.505              49.428          0.15424
+fs_hot_3v7   33.44           63.507          3.4344         33.44               63.507              48.456          0.030013
+fs_hot_5v5   33.689          63.581          3.506          33.689              63.581              48.653          0.1356
+===========  ==============  ==============  =============  ==================  ==================  ==============  =================
 
 Row isc_10u_tight is a stretch row and gates nothing. Row isc_20u_tight is a
 stretch row and gates nothing. Row isc_15u_spread limits the sigma/mean over
 100 mismatch samples, so one run per crossing prints the figure with no bound.
 Row isc_linearity is a stretch row and gates nothing.
 
-4.11 short_start (the whole limit path at start-up)
+4.11 limit_pin (the whole limit path, pin shorted)
+-------------------------------------------------------------------------------
+
+The next table gives each row of the limit_pin bench at every crossing.
+
+===========  ==================
+Crossing     isc_pin_short (mA)
+===========  ==================
+Limit        80 to 110
+ss_cold_low  92.264
+ss_hot_low   92.044
+ff_hot_high  92.001
+sf_cold_3v7  91.863
+sf_cold_5v5  97.507
+sf_hot_3v7   91.717
+sf_hot_5v5   95.611
+fs_cold_3v7  92.637
+fs_cold_5v5  98.812
+fs_hot_3v7   92.287
+fs_hot_5v5   96.603
+===========  ==================
+
+4.12 short_start (the whole limit path at start-up)
 -------------------------------------------------------------------------------
 
 The next table gives each row of the short_start bench at every crossing.
@@ -366,53 +404,221 @@ The next table gives each row of the short_start bench at every crossing.
 Crossing     startup_short (mA)
 ===========  ==================
 Limit        max 80
-ss_cold_low  64.88
-ss_hot_low   63.777
+ss_cold_low  64.864
+ss_hot_low   63.77
 ff_hot_high  63.452
-sf_cold_3v7  64.48
-sf_cold_5v5  65.016
-sf_hot_3v7   63.399
-sf_hot_5v5   63.603
-fs_cold_3v7  65.144
-fs_cold_5v5  65.207
-fs_hot_3v7   63.833
-fs_hot_5v5   63.943
+sf_cold_3v7  64.465
+sf_cold_5v5  65.012
+sf_hot_3v7   63.392
+sf_hot_5v5   63.596
+fs_cold_3v7  65.134
+fs_cold_5v5  65.195
+fs_hot_3v7   63.828
+fs_hot_5v5   63.937
 ===========  ==================
 
-4.12 Summary
+4.13 Summary
 -------------------------------------------------------------------------------
 
-The next table gives the range of each row over all 11 crossings and the
-crossings at which signoff judged it missed.
+The next table gives the range of each row over the crossings at which it was
+run and the crossings at which signoff judged it missed.
 
 ========================  ===============  =====================  ========  ========  =========
 Row                       Bench            Limit                  Least     Greatest  Missed at
 ========================  ===============  =====================  ========  ========  =========
 quiescent (uA)            quiescent        max 150 (tt only)      112.62    132.66    none
-pm_regulation (deg)       loop_regulation  min 45                 55.87     85.75     none
-pm_no_load (deg)          loop_regulation  min 45                 57.15     77.53     none
-pm_push (deg)             loop_regulation  min 45                 48.63     84.29     none
-burst_dip (mV)            load_burst       max 100                12.915    40.124    none
+pm_regulation (deg)       loop_regulation  min 45                 60.49     86.34     none
+pm_no_load (deg)          loop_regulation  min 45                 57.18     77.6      none
+pm_push (deg)             loop_regulation  min 45                 48.65     84.53     none
+burst_dip (mV)            load_burst       max 100                12.678    40.025    none
 dropout (mV)              dropout          max 300 (ss_hot only)  87.285    145.3     none
 rdrain_error (mV)         dropout          -20 to 20              0.38204   1.0614    none
-pin_error (mV)            pin              -15 to 15              0.085738  5.3456    none
+pin_error (mV)            pin              -15 to 15              0.085894  5.3456    none
 pm_buffer (deg)           loop_buffer      min 45                 61.09     86.56     none
-matching_floor (V)        replica          max 1                  0.627     0.98061   none
-pm_limit (deg)            loop_limit       min 45                 74.43     92.89     none
-pm_limit_short_20u (deg)  loop_limit       min 45                 78.42     84.24     none
-pm_replica (deg)          loop_replica     min 45                 84.08     121.53    none
-pm_replica_no_load (deg)  loop_replica     min 45                 85.18     103.93    none
-isc_10u (mA)              limit            28.05 to 37.95         33.136    34.304    none
-isc_20u (mA)              limit            53.55 to 72.45         63.028    64.508    none
+matching_floor (V)        replica          max 1                  0.56657   0.98145   none
+pm_limit (deg)            loop_limit       min 45                 75.12     93.23     none
+pm_limit_short_20u (deg)  loop_limit       min 45                 79.09     85.01     none
+pm_replica (deg)          loop_replica     min 45                 84.54     121.57    none
+pm_replica_no_load (deg)  loop_replica     min 45                 85.59     104.32    none
+isc_10u (mA)              limit            28.05 to 37.95         33.134    34.312    none
+isc_20u (mA)              limit            53.55 to 72.45         63.031    64.505    none
 isc_open (mA)             limit            1.5 to 8               3.2669    3.751     none
-isc_10u_tight (mA)        limit            30.36 to 35.64         33.136    34.304    none
-isc_20u_tight (mA)        limit            57.96 to 68.04         63.028    64.508    none
-isc_15u_spread            limit            none                   48.073    49.427    none
-isc_linearity (%)         limit            none                   0.012669  0.15714   none
-isc_pin_short (mA)        limit            80 to 110              91.718    98.812    none
-startup_short (mA)        short_start      max 80                 3.633     65.207    none
+isc_10u_tight (mA)        limit            30.36 to 35.64         33.134    34.312    none
+isc_20u_tight (mA)        limit            57.96 to 68.04         63.031    64.505    none
+isc_15u_spread            limit            none                   48.079    49.428    none
+isc_linearity (%)         limit            none                   0.013671  0.15424   none
+isc_pin_short (mA)        limit_pin        80 to 110              91.717    98.812    none
+startup_short (mA)        short_start      max 80                 3.6297    65.195    none
 ========================  ===============  =====================  ========  ========  =========
 
 No row was judged missed at any crossing.
 
-Every bench ran at every crossing.
+Every bench ran at each crossing that it was planned for.
+
+5 Results on the extracted array
+===============================================================================
+
+The tables of this section are written by doc/crossings_tables.py from the
+output of make crossings (each crossing's spec/table.md and log under
+build/signoff/crossings_extracted). The source is the extracted pass array
+(Magic, capacitance only) with the schematic of every other block and the top
+cell's estimated wire loads outside the array. Each figure is the worst value
+that signoff found for the row at that crossing, in the unit given with the
+row's name. A row that signoff judged missed at a crossing is marked **MISS**,
+and a run that failed is marked **FAILED**.
+
+5.1 dropout (pass_array)
+-------------------------------------------------------------------------------
+
+The next table gives each row of the dropout bench at every crossing.
+
+===========  =====================  =================
+Crossing     dropout (mV)           rdrain_error (mV)
+===========  =====================  =================
+Limit        max 300 (ss_hot only)  -20 to 20
+ss_cold_low  94.285                 0.42416
+ss_hot_low   144.74                 1.0583
+ff_hot_high  135.41                 1.0285
+sf_cold_3v7  94.981                 0.38204
+sf_cold_5v5  94.981                 0.38204
+sf_hot_3v7   145.3                  1.0267
+sf_hot_5v5   145.3                  1.0267
+fs_cold_3v7  87.285                 0.43619
+fs_cold_5v5  87.285                 0.43619
+fs_hot_3v7   134.99                 1.0614
+fs_hot_5v5   134.99                 1.0614
+===========  =====================  =================
+
+Row dropout binds at ss_hot only, so it is printed here and gates nothing.
+
+5.2 replica (limit_sense)
+-------------------------------------------------------------------------------
+
+The next table gives each row of the replica bench at every crossing.
+
+===========  ==================
+Crossing     matching_floor (V)
+===========  ==================
+Limit        max 1
+ss_cold_low  0.95144
+ss_hot_low   0.7581
+ff_hot_high  0.63656
+sf_cold_3v7  0.85476
+sf_cold_5v5  0.84144
+sf_hot_3v7   0.63652
+sf_hot_5v5   0.56657
+fs_cold_3v7  0.98145
+fs_cold_5v5  0.95812
+fs_hot_3v7   0.7881
+fs_hot_5v5   0.74811
+===========  ==================
+
+5.3 loop_regulation (error_amp and divider)
+-------------------------------------------------------------------------------
+
+The next table gives each row of the loop_regulation bench at every crossing.
+
+===========  ===================  ================  =============
+Crossing     pm_regulation (deg)  pm_no_load (deg)  pm_push (deg)
+===========  ===================  ================  =============
+Limit        min 45               min 45            min 45
+ss_cold_low  74.23                72.74             50.01
+ss_hot_low   74.3                 57.15             48.63
+ff_hot_high  78.19                67.76             68.87
+sf_cold_3v7  70.36                76.82             63.97
+sf_cold_5v5  58.75                64.95             68.96
+sf_hot_3v7   79.12                63.32             61.23
+sf_hot_5v5   70.8                 71.31             71.63
+fs_cold_3v7  69.3                 77.32             56.84
+fs_cold_5v5  56.77                77.55             58.36
+fs_hot_3v7   79.35                63.78             59.33
+fs_hot_5v5   69.23                62.86             70.4
+===========  ===================  ================  =============
+
+5.4 loop_replica (limit_sense)
+-------------------------------------------------------------------------------
+
+The next table gives each row of the loop_replica bench at every crossing.
+
+===========  ================  ========================
+Crossing     pm_replica (deg)  pm_replica_no_load (deg)
+===========  ================  ========================
+Limit        min 45            min 45
+ss_cold_low  91.81             94.11
+ss_hot_low   84.13             85.23
+ff_hot_high  90.49             94.06
+sf_cold_3v7  95.59             100.73
+sf_cold_5v5  96.8              103.84
+sf_hot_3v7   86.34             89.55
+sf_hot_5v5   86.68             91.66
+fs_cold_3v7  97.54             100.93
+fs_cold_5v5  98.88             103.98
+fs_hot_3v7   88.01             89.67
+fs_hot_5v5   88.42             91.83
+===========  ================  ========================
+
+5.5 limit (the whole limit path)
+-------------------------------------------------------------------------------
+
+The limit bench was run at sf_hot_3v7, fs_cold_5v5 only.
+
+The next table gives each row of the limit bench at those crossings.
+
+===========  ==============  ==============  =============  ==================  ==================  ==============  =================
+Crossing     isc_10u (mA)    isc_20u (mA)    isc_open (mA)  isc_10u_tight (mA)  isc_20u_tight (mA)  isc_15u_spread  isc_linearity (%)
+===========  ==============  ==============  =============  ==================  ==================  ==============  =================
+Limit        28.05 to 37.95  53.55 to 72.45  1.5 to 8       30.36 to 35.64      57.96 to 68.04      none            none
+sf_hot_3v7   33.134          63.031          3.2669         33.134              63.031              48.077          0.012837
+fs_cold_5v5  34.314          64.509          3.751          34.314              64.509              49.432          0.15214
+===========  ==============  ==============  =============  ==================  ==================  ==============  =================
+
+Row isc_10u_tight is a stretch row and gates nothing. Row isc_20u_tight is a
+stretch row and gates nothing. Row isc_15u_spread limits the sigma/mean over
+100 mismatch samples, so one run per crossing prints the figure with no bound.
+Row isc_linearity is a stretch row and gates nothing.
+
+5.6 limit_pin (the whole limit path, pin shorted)
+-------------------------------------------------------------------------------
+
+The limit_pin bench was run at sf_hot_3v7, fs_cold_5v5 only.
+
+The next table gives each row of the limit_pin bench at those crossings.
+
+===========  ==================
+Crossing     isc_pin_short (mA)
+===========  ==================
+Limit        80 to 110
+sf_hot_3v7   91.717
+fs_cold_5v5  98.812
+===========  ==================
+
+5.7 Summary
+-------------------------------------------------------------------------------
+
+The next table gives the range of each row over the crossings at which it was
+run and the crossings at which signoff judged it missed.
+
+========================  ===============  =====================  ========  ========  =========
+Row                       Bench            Limit                  Least     Greatest  Missed at
+========================  ===============  =====================  ========  ========  =========
+dropout (mV)              dropout          max 300 (ss_hot only)  87.285    145.3     none
+rdrain_error (mV)         dropout          -20 to 20              0.38204   1.0614    none
+matching_floor (V)        replica          max 1                  0.56657   0.98145   none
+pm_regulation (deg)       loop_regulation  min 45                 56.77     85.86     none
+pm_no_load (deg)          loop_regulation  min 45                 57.15     77.55     none
+pm_push (deg)             loop_regulation  min 45                 48.63     84.33     none
+pm_replica (deg)          loop_replica     min 45                 84.13     121.52    none
+pm_replica_no_load (deg)  loop_replica     min 45                 85.23     103.98    none
+isc_10u (mA)              limit            28.05 to 37.95         33.134    34.314    none
+isc_20u (mA)              limit            53.55 to 72.45         63.031    64.509    none
+isc_open (mA)             limit            1.5 to 8               3.2669    3.751     none
+isc_10u_tight (mA)        limit            30.36 to 35.64         33.134    34.314    none
+isc_20u_tight (mA)        limit            57.96 to 68.04         63.031    64.509    none
+isc_15u_spread            limit            none                   48.077    49.432    none
+isc_linearity (%)         limit            none                   0.012837  0.15214   none
+isc_pin_short (mA)        limit_pin        80 to 110              91.717    98.812    none
+========================  ===============  =====================  ========  ========  =========
+
+No row was judged missed at any crossing.
+
+Every bench ran at each crossing that it was planned for.

@@ -2,9 +2,12 @@
 # ============================================================================
 # crossings_tables.py : crossing result tables for doc/crossings.rst
 # ============================================================================
-"""Rewrites the results section of doc/crossings.rst from make crossings.
+"""Rewrites the results sections of doc/crossings.rst from make crossings.
 
-    python3 doc/crossings_tables.py build/crossings.toml build/signoff/crossings doc/crossings.rst
+    python3 doc/crossings_tables.py doc/crossings.rst CONFIG RECORD [EXTRACTED_CONFIG EXTRACTED_RECORD]
+
+CONFIG and RECORD are the schematic run's configuration and output folder,
+the extracted pair the run on the drawn cells.
 """
 
 import re
@@ -34,6 +37,7 @@ BLOCKS = {
     "loop_limit":      "limit_sense",
     "loop_replica":    "limit_sense",
     "limit":           "the whole limit path",
+    "limit_pin":       "the whole limit path, pin shorted",
     "short_start":     "the whole limit path at start-up",
 }
 
@@ -50,16 +54,10 @@ def read_table(path):
     """Rows of a spec/table.md, by their about text."""
     if not path.exists():
         raise RecordError(f"{path} is missing")
-    lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
-    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
-    out = {}
-    for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
-        if len(cells) != len(header):
-            raise RecordError(f"{path}: cannot read '{line}'")
-        entry = dict(zip(header, cells))
-        out[entry["Row"]] = entry
-    return out
+    try:
+        return crossings.read_table(path)
+    except SystemExit as err:
+        raise RecordError(str(err))
 
 
 def read_printed(log, bench, corner):
@@ -124,7 +122,13 @@ def heading(lines, text, mark):
     lines += [text, mark * 79, ""]
 
 
-def results(config, out, names):
+def ran(log, bench, name):
+    """Whether a crossing's log shows that the bench was run there."""
+    return any(line.startswith(f"{bench} {name}") for line in log.splitlines())
+
+
+def results(config, out, names, number, title, source, benches):
+    """One results section; benches maps each bench to the crossings it ran at."""
     generated = tomllib.loads(Path(config).read_text())
     own, locked = crossings.load()
     sources = {row["name"]: source for row, source in crossings.rows(own, locked)}
@@ -136,12 +140,12 @@ def results(config, out, names):
             raise RecordError(f"{out / name}.log is missing")
         logs[name] = (out / f"{name}.log").read_text()
 
-    lines = [MARKER, ""]
-    heading(lines, "4 Results", "=")
+    lines = []
+    heading(lines, f"{number} {title}", "=")
     lines += paragraph(
         "The tables of this section are written by doc/crossings_tables.py from "
-        "the output of make crossings (each crossing's spec/table.md and log under "
-        "build/signoff/crossings). Each figure is the worst value that signoff "
+        f"the output of make crossings (each crossing's spec/table.md and log under {out}). "
+        f"{source} Each figure is the worst value that signoff "
         "found for the row at that crossing, in the unit given with the row's "
         f"name. A row that signoff judged missed at a crossing is marked {MISS}, "
         "and a run that failed is marked **FAILED**.")
@@ -150,13 +154,15 @@ def results(config, out, names):
     failures = []
     summary = []
     section = 0
-    for bench in crossings.BENCHES:
+    for bench, run_at in benches.items():
         section += 1
         bench_rows = [row for row in rows if row["figure"].split(".")[0] == bench]
-        heading(lines, f"4.{section} {bench} ({BLOCKS[bench]})", "-")
+        heading(lines, f"{number}.{section} {bench} ({BLOCKS[bench]})", "-")
+        if run_at != names:
+            lines += paragraph(f"The {bench} bench was run at {', '.join(run_at)} only.")
 
         if not bench_rows:
-            printed = {name: read_printed(logs[name], bench, name) for name in names}
+            printed = {name: read_printed(logs[name], bench, name) for name in run_at}
             figures = []
             for values in printed.values():
                 for key, text in (values or {}).items():
@@ -165,7 +171,7 @@ def results(config, out, names):
             lines += paragraph(f"No row judges the {bench} bench. The next table gives the figures "
                                "that it printed at each crossing, for reference.")
             body = []
-            for name in names:
+            for name in run_at:
                 if printed[name] is None:
                     failures.append((bench, name, "no figures printed", problem_lines(logs[name], bench)))
                     body.append([name] + ["**FAILED**"] * len(figures))
@@ -174,10 +180,11 @@ def results(config, out, names):
             lines += grid(["Crossing"] + figures, body)
             continue
 
-        lines += paragraph(f"The next table gives each row of the {bench} bench at every crossing.")
+        lines += paragraph(f"The next table gives each row of the {bench} bench at "
+                           f"{'every crossing' if run_at == names else 'those crossings'}.")
         header = ["Crossing"] + [titled(row) for row in bench_rows]
         body = [["Limit"] + [bound_text(row, sources[row["name"]], locked) for row in bench_rows]]
-        for name in names:
+        for name in run_at:
             line = [name]
             for row in bench_rows:
                 entry = tables[name].get(row["about"])
@@ -205,19 +212,19 @@ def results(config, out, names):
         lines += paragraph(" ".join(notes)) if notes else []
 
         for row in bench_rows:
-            found = [tables[name][row["about"]] for name in names if row["about"] in tables[name]]
+            found = [tables[name][row["about"]] for name in run_at if row["about"] in tables[name]]
             least = min((float(e["Least"]) for e in found if e["Least"]), default=None)
             greatest = max((float(e["Greatest"]) for e in found if e["Greatest"]), default=None)
-            missed = [name for name in names if tables[name].get(row["about"], {}).get("Status", "").startswith("missed")]
+            missed = [name for name in run_at if tables[name].get(row["about"], {}).get("Status", "").startswith("missed")]
             summary.append([titled(row), bench, bound_text(row, sources[row["name"]], locked),
                             f"{least:.5g}" if least is not None else "none",
                             f"{greatest:.5g}" if greatest is not None else "none",
                             ", ".join(missed) if missed else "none"])
 
     section += 1
-    heading(lines, f"4.{section} Summary", "-")
-    lines += paragraph(f"The next table gives the range of each row over all {len(names)} crossings and "
-                       "the crossings at which signoff judged it missed.")
+    heading(lines, f"{number}.{section} Summary", "-")
+    lines += paragraph(f"The next table gives the range of each row over the crossings at which it was run "
+                       "and the crossings at which signoff judged it missed.")
     lines += grid(["Row", "Bench", "Limit", "Least", "Greatest", "Missed at"], summary)
 
     if misses:
@@ -233,20 +240,46 @@ def results(config, out, names):
         lines += grid(["Bench", "Crossing", "What failed"],
                       [[bench, name, what] for bench, name, what, _ in failures])
     else:
-        lines += ["Every bench ran at every crossing.", ""]
+        lines += ["Every bench ran at each crossing that it was planned for.", ""]
     return lines, misses, failures
 
 
+SCHEMATIC = ("The source is the schematic of every block with the top cell's "
+             "estimated wire loads.")
+EXTRACTED = ("The source is the extracted pass array (Magic, capacitance only) with "
+             "the schematic of every other block and the top cell's estimated wire "
+             "loads outside the array.")
+
+
 def main():
-    if len(sys.argv) != 4:
+    if len(sys.argv) not in (4, 6):
         raise SystemExit(__doc__.strip())
-    config, out, document = Path(sys.argv[1]), Path(sys.argv[2]), Path(sys.argv[3])
+    document = Path(sys.argv[1])
+    config, out = Path(sys.argv[2]), Path(sys.argv[3])
     own, locked = crossings.load()
     names = [corner["name"] for corner in crossings.corners(locked)]
     try:
-        lines, misses, failures = results(config, out, names)
+        lines, misses, failures = results(config, out, names, 4, "Results on the schematic",
+                                          SCHEMATIC, {bench: names for bench in crossings.BENCHES})
+        if len(sys.argv) == 6:
+            extracted, record = Path(sys.argv[4]), Path(sys.argv[5])
+            logs = {}
+            for name in names:
+                if not (record / f"{name}.log").exists():
+                    raise RecordError(f"{record / name}.log is missing")
+                logs[name] = (record / f"{name}.log").read_text()
+            benches = {bench: names for bench in crossings.EXTRACTED_BENCHES}
+            for bench in crossings.WORST_BENCHES:
+                benches[bench] = [name for name in names if ran(logs[name], bench, name)]
+                if not benches[bench]:
+                    raise RecordError(f"the {bench} bench ran at no crossing in {record}")
+            more = results(extracted, record, names, 5, "Results on the extracted array", EXTRACTED, benches)
+            lines += more[0]
+            misses += more[1]
+            failures += more[2]
     except RecordError as err:
         raise SystemExit(f"crossings_tables: {err}")
+    lines = [MARKER, ""] + lines
 
     text = document.read_text() if document.exists() else ""
     head = text.split(MARKER)[0].rstrip("\n") + "\n\n" if MARKER in text else text

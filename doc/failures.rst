@@ -326,3 +326,43 @@ gave a dropout 0.48 mV low and a clamp drive of 57 mV instead of about
 20 uV, because the 1 uF output drew current through the pass as VOUT fell.
 A 40 ms ramp still moved both figures. The ramp now takes 200 s in 1000
 steps, and every figure is unchanged when it is slowed to 400 s.
+
+8 Pass array layout
+===============================================================================
+
+8.1 Latch-up rule failed across the array
+-----------------------------------------
+
+The first drawing tied the n-well to VIN through a tap ring around the array
+only. The kit's DRC failed 760 places on LU.3, which asks for an n-tap within
+15 um of every p-diffusion, because the array is 87 um wide and its centre
+lies 40 um from the ring. Two n-tap columns now run in the gaps between unit
+columns 9 and 10 and 19 and 20, placed symmetrically about the centre, so no
+unit lies more than 14 um from a tap. They fit the existing 1.22 um gap with
+0.31 um to the diffusion on each side, so the pitch did not change.
+
+8.2 VOUT via across three columns
+---------------------------------
+
+The script narrows the VOUT via of the centre column where a replica's drain
+island comes near. Its first test took any island in the same row, so in
+column 16 the via's right edge was set left of its left edge and Magic drew
+one via from column 14 to column 16, over the gap between the metal3 stripes.
+Magic's DRC found it as a metal3 enclosure error. The test now takes only an
+island that lies to the right of the via and within reach of it.
+
+8.3 Sign-off time on the extracted array
+----------------------------------------
+
+With the pass device as 500 extracted units the operating point of the
+whole regulator took about 2.5 s with gmin stepping, and each op of the
+limit, pin and loop benches started from scratch. A sign-off run would
+have taken about 45 minutes on 8 cores. The limit and pin benches now step
+R_EXT as a conductance in one transient, which gives the op's figures
+within 0.1% in half the time, the shorted and 10 kOhm pin cases have their
+own bench (limit_pin, which also steps R_EXT), the replica bench ramps
+VOUT slowly only across the floor, the load_step and load_burst benches
+take steps of up to 0.5 us instead of 0.2 us (undershoot 0.5 mV higher and
+burst dips 0.2 mV higher at tt), and every bench uses KLU, which solves the
+extracted matrix in about two thirds of Sparse's time. The first
+sign-off run on the extraction took 27 minutes.

@@ -6,7 +6,7 @@
 
 Reads the run folders that `signoff sim` leaves under build/signoff: the
 function and load_burst benches' waveform files and the limit bench's
-printed figures, all at the typical corner of the schematic.
+printed figures, all at the typical corner with the extracted pass array.
 """
 
 import re
@@ -55,7 +55,7 @@ def plot_waveforms(path, out, title, traces, vout_range=None, time_range=None):
 
 
 def plot_function(run, out):
-    plot_waveforms(run / "function.txt", out, "Start-up, 200 us short and recovery, 110 Ohm, tt, schematic",
+    plot_waveforms(run / "function.txt", out, "Start-up, 200 us short and recovery, 110 Ohm, tt, extracted array",
                    [(1, "GATE", "tab:red"), (4, "REXT", "tab:green")])
 
 
@@ -67,7 +67,7 @@ def plot_limit(log, out):
     current = np.array([step for _, step in LIMIT_STEPS], dtype=float)
     limit = np.array([found[name] for name, _ in LIMIT_STEPS])
     fig, axis = plt.subplots(figsize=(6.4, 3.4))
-    axis.plot(current, limit, "o-", label="schematic, tt, 5 V")
+    axis.plot(current, limit, "o-", label="extracted array, tt, 5 V")
     axis.plot(current, 3.0 * (current + 1.0), "--", color="gray", label="3000 x (I_REXT + 1 uA)")
     axis.set_xlabel("I_REXT (uA)")
     axis.set_ylabel("short-circuit current (mA)")
@@ -78,7 +78,7 @@ def plot_limit(log, out):
 
 
 def plot_burst(run, out):
-    plot_waveforms(run / "load_burst.txt", out, "30 mA bursts after start-up and after a release, tt, schematic",
+    plot_waveforms(run / "load_burst.txt", out, "30 mA bursts after start-up and after a release, tt, extracted array",
                    [(1, "GATE", "tab:red"), (4, "clamp gate", "tab:purple")],
                    vout_range=(3.2, 3.4), time_range=(900, 2100))
 

@@ -24,15 +24,17 @@ IPFB  VSS  FB   0
 VIRD  RDP  RDRAIN 0
 VIREF IRB  IREF   0
 
-* estimated wire loads
-* array straps carry the load current; the divider senses at the pin
-RVINP  VIN  VINP  0.15
-RVINA  VIN  VINA  2
-RVOUT  VOUTP VOUT 0.15
-CVINP  VINP  VSS  2p
-CVOUTP VOUTP VSS  2p
-* gate tree of the drawn array, about 3 mm of metal under the straps
-CGATE  GATE  VSS  2p
-CRD    RDRAIN VSS 0.1p
-CIREF  IREF  VSS  0.1p
+* estimated wire loads outside the drawn array
+* The array's extraction holds its own capacitance, but only capacitance,
+* so the strap resistance inside it stays in RVINP and RVOUT.
+RVINP  VIN   VINP  0.15
+RVINA  VIN   VINA  2
+RVOUT  VOUTP VOUT  0.15
+CVINP  VINP  VSS   0.5p
+CVOUTP VOUTP VSS   0.5p
+
+* gate and replica drain runs from the array's edge to their blocks
+CGATE  GATE   VSS  0.2p
+CRD    RDRAIN VSS  0.05p
+CIREF  IREF   VSS  0.1p
 .ends lulldolimit

@@ -164,7 +164,9 @@ locked file, with both drains at 0 V and 0.4 V under VIN and VSG 1.3 and
 Every bench of signoff/lulldolimit.toml simulates the extracted pass array
 with the other blocks on their schematics, so the tt and corner columns
 below come from the extraction, in `signoff run signoff/lulldolimit.toml`
-as CI runs it (`bash .ci/run` in a fresh clone, 2026-12-24). The tt column
+in the work tree (2026-12-24), before the limit_pin bench stepped R_EXT in a
+transient, the replica ramp was shortened and load_step and load_burst took
+0.5 us steps; those rows are still to be read again from the CI run. The tt column
 is the typical corner (tt, 5.0 V, 27 C), where a row is judged at 3.7 V and
 5.5 V both ends are given, and the corner column gives the worst value over
 tt, ss_hot, ss_cold and ff_cold. The crossing column gives the worst value
@@ -243,8 +245,10 @@ figures of the function, limit, quiescent and loop benches.
 The tests are what CI runs: the post-script unit tests, the pass array's
 GDS from layout/pass_array.tcl, `signoff run` on each configuration in
 signoff/ (the regulator, and the drawn array alone), and the pending list.
-On this machine's 8 cores they take about 25 minutes, nearly all of it in
-the mismatch samples on the extracted array.
+The regulator's sign-off took 27 minutes on this machine's 8 cores before
+the last bench speed-ups, nearly all of it in the mismatch samples on the
+extracted array. The time of the whole CI run after them is not measured
+yet.
 
     make test
 

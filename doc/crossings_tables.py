@@ -122,11 +122,6 @@ def heading(lines, text, mark):
     lines += [text, mark * 79, ""]
 
 
-def ran(log, bench, name):
-    """Whether a crossing's log shows that the bench was run there."""
-    return any(line.startswith(f"{bench} {name}") for line in log.splitlines())
-
-
 def results(config, out, names, number, title, source, benches):
     """One results section; benches maps each bench to the crossings it ran at."""
     generated = tomllib.loads(Path(config).read_text())
@@ -263,16 +258,12 @@ def main():
                                           SCHEMATIC, {bench: names for bench in crossings.BENCHES})
         if len(sys.argv) == 6:
             extracted, record = Path(sys.argv[4]), Path(sys.argv[5])
-            logs = {}
-            for name in names:
-                if not (record / f"{name}.log").exists():
-                    raise RecordError(f"{record / name}.log is missing")
-                logs[name] = (record / f"{name}.log").read_text()
+            try:
+                worst = crossings.worst_crossings(own, locked, out, names)
+            except SystemExit as err:
+                raise RecordError(str(err))
             benches = {bench: names for bench in crossings.EXTRACTED_BENCHES}
-            for bench in crossings.WORST_BENCHES:
-                benches[bench] = [name for name in names if ran(logs[name], bench, name)]
-                if not benches[bench]:
-                    raise RecordError(f"the {bench} bench ran at no crossing in {record}")
+            benches.update({bench: worst for bench in crossings.WORST_BENCHES})
             more = results(extracted, record, names, 5, "Results on the extracted array", EXTRACTED, benches)
             lines += more[0]
             misses += more[1]

@@ -163,10 +163,9 @@ locked file, with both drains at 0 V and 0.4 V under VIN and VSG 1.3 and
 
 Every bench of signoff/lulldolimit.toml simulates the extracted pass array
 with the other blocks on their schematics, so the tt and corner columns
-below come from the extraction, in `signoff run signoff/lulldolimit.toml`
-in the work tree (2026-12-24), before the limit_pin bench stepped R_EXT in a
-transient, the replica ramp was shortened and load_step and load_burst took
-0.5 us steps; those rows are still to be read again from the CI run. The tt column
+below come from the extraction, in the `signoff run signoff/lulldolimit.toml`
+of `.ci/run` on a fresh clone of commit 095d000 with an empty HOME
+(2026-12-24, SIGNOFF OPEN on the model items only). The tt column
 is the typical corner (tt, 5.0 V, 27 C), where a row is judged at 3.7 V and
 5.5 V both ends are given, and the corner column gives the worst value over
 tt, ss_hot, ss_cold and ff_cold. The crossing column gives the worst value
@@ -200,12 +199,12 @@ others, as the source column says. Mismatch rows use 30 fixed-seed samples
 | undershoot (stretch) | load_step | at most 60 mV | 14.7 mV | 24.2 mV (ss_hot) | | |
 | isc_pin_short (own) | limit_pin | 80 to 110 mA, 30 samples | 87.4 to 99.8 mA | 86.5 to 101.7 mA | 91.7 to 98.8 mA | extracted |
 | rdrain_error (own) | dropout | within 20 mV | 0.62 mV | 1.06 mV (ss_hot) | 1.06 mV | extracted |
-| matching_floor (own) | replica | at most 1.0 V, 30 samples | 0.81 to 0.83 V | 0.963 V (ss_cold) | 0.981 V | extracted |
+| matching_floor (own) | replica | at most 1.0 V, 30 samples | 0.81 to 0.83 V | 0.965 V (ss_cold) | 0.981 V | extracted |
 | pm_no_load (own) | loop_regulation | at least 45 deg | 71.6 deg | 67.3 deg (ss_hot) | 57.2 deg | extracted |
 | pm_limit_short_20u (own) | loop_limit | at least 45 deg | 80.6 deg | 76.9 deg (ff_cold) | 79.1 deg | schematic |
 | pm_replica_no_load (own) | loop_replica | at least 45 deg | 96.2 deg | 92.3 deg (ss_hot) | 85.2 deg | extracted |
 | pass_draw (own) | pass_draw | sigma at most 0.5 mV | 0.21 mV | judged at tt | | |
-| burst_dip (own) | load_burst | at most 100 mV | 18.7 to 19.1 mV | 31.5 mV (ss_hot) | 40.0 mV | schematic |
+| burst_dip (own) | load_burst | at most 100 mV | 18.8 to 19.1 mV | 32.0 mV (ss_hot) | 40.0 mV | schematic |
 | pm_push (own) | loop_regulation | at least 45 deg | 63.5 to 83.8 deg | 52.6 deg (ss_cold) | 48.6 deg | extracted |
 | startup_short (own) | short_start | at most 80 mA | 6.5 to 64.1 mA | 65.2 mA (ff_cold) | 65.2 mA | schematic |
 | model_agreement | model | within 5% | not built | | | |
@@ -245,10 +244,10 @@ figures of the function, limit, quiescent and loop benches.
 The tests are what CI runs: the post-script unit tests, the pass array's
 GDS from layout/pass_array.tcl, `signoff run` on each configuration in
 signoff/ (the regulator, and the drawn array alone), and the pending list.
-The regulator's sign-off took 27 minutes on this machine's 8 cores before
-the last bench speed-ups, nearly all of it in the mismatch samples on the
-extracted array. The time of the whole CI run after them is not measured
-yet.
+The whole of `.ci/run` on a fresh clone of commit 095d000 took 1628 s
+(27.1 minutes) on this machine's 8 cores with nothing else running, nearly
+all of it in the mismatch samples on the extracted array. A second run of it
+took 2166 s while other simulations shared the cores.
 
     make test
 

@@ -232,8 +232,16 @@ the eleven crossings of doc/crossings.rst.
    * - DR19
      - low
      - A noise figure from .noise misses every poly resistor.
-     - Not built yet. The noise model comes with the Python model.
-     - The model's noise figure against a hand sum for the divider.
+     - Not needed with the kit's combined library, which signoff uses. Its
+       res_high_po lines with isnoisy=no are comments, and a single
+       res_high_po of 1776 Ohm gives 5.4265 nV/rtHz in .noise against
+       5.4265 from 4kTR. model/noise.py compares each poly geometry's noise
+       with 4kTR in a one-resistor run of the same corner, adds 4kT/R
+       sources only where the kit is silent, and fails the run where it is
+       partly noisy.
+     - The model bench's noise run, which fails when the divider's output
+       noise at 10 Hz is more than 10% off its hand sum. At tt they are
+       42.31 and 42.31 nV/rtHz (the model bench at tt, extracted array).
    * - DR20
      - low
      - The open-pin buffer loses margin with board capacitance on REXT
@@ -411,3 +419,89 @@ in 1 us (at most 3.7 mV); leaving dropout from 3.0 to 5.0 V in 10 us (55 to
 overshoot); the keeper in limit, at start-up and in shorts (its gate within
 8 mV of VIN); and a second burst 20, 60 and 150 us after a release (at most
 40.4 mV). Mismatch runs of the loop and burst benches were not made.
+
+6 Review of the undervoltage lockout
+===============================================================================
+
+A slow supply ramp into a shorted output (RW3) needs a lockout that keeps
+the pass device off until the limit path can act. The first proposal held
+the pass gate at VIN through a PMOS pull-up until a res_high_po divider of
+VIN reached VREF at 3.0 V rising, 2.8 V falling. It was reviewed from the
+specification, the architecture and the proposal alone, by hand
+calculation, before any of it was built. The table gives the findings with
+the fix and the run that must show each one gone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - Name
+     - Severity
+     - Failing case
+     - Fix
+     - Run
+   * - UV1
+     - high
+     - A reference that comes up late releases the lockout early. The
+       release is at VIN = 2.4 x VREF, so a VREF of 0.8 V at VIN 1.9 V
+       releases there, inside the 2.0 to 2.3 V window of RW3. Without
+       IBIAS the locked state has no bias and no lock.
+     - A locked state that needs no bias, and a datasheet condition of
+       VREF at least 0.42 x VIN with IBIAS present above about 1.1 V.
+     - short_start with a 10 ms ramp, VREF lagging, and IBIAS late.
+   * - UV2
+     - high
+     - At release the limit integrator sits on its clamp-off rail while
+       the error amplifier pulls the gate down at about 0.8 V/us, so the
+       current overshoots the limit by tens of mA before the clamp acts.
+     - Lock through the clamp: hold the integrator at clamp-on and switch
+       the error amplifier's sink off while locked, so the current rises
+       to the limit from below.
+     - short_start with 10 ms and 100 us ramps, pin open, at 20 uA and
+       shorted, every corner.
+   * - UV3
+     - medium
+     - A W 4 pull-up against the error amplifier's sink wins only above
+       about 1.2 to 1.4 V, and below that the pass can carry about 10 mA
+       into a short.
+     - The sink switched off by default while locked.
+     - VIN swept from 0 to 3.7 V into a short, pin open, every corner.
+   * - UV4
+     - medium
+     - With 0.2 V of hysteresis a source impedance of 2 to 3 Ohm makes
+       the lockout chatter when the limit current steps in at release.
+     - Hysteresis of at least 0.5 V, and a stated largest source
+       impedance.
+     - short_start with a 10 ms ramp through 1 Ohm and through the stated
+       source impedance.
+   * - UV5
+     - medium
+     - The 2.3 V at which the limit path starts to act is a hand figure,
+       and between 2.3 and 2.75 V it is not known whether a starved
+       matching loop lowers the limit or removes it.
+     - A swept measurement of the lowest VIN at which the short current
+       stays at its 3.7 V value, below the falling threshold.
+     - VIN swept from 3.7 down to 2.0 V into a short, every corner.
+   * - UV6
+     - low
+     - A brown-out below the falling threshold now turns the output off
+       and restarts it through the limit.
+     - Stated in the datasheet.
+     - A brown-out case at 30 mA.
+   * - UV7
+     - low
+     - The divider and comparator add 8 to 9 uA, which leaves 9 uA of
+       margin to the quiescent limit under mismatch.
+     - A divider of 2 MOhm.
+     - quiescent at tt.
+   * - UV8
+     - low
+     - VREF drives a third gate. A bench that starts from an operating
+       point inside the hysteresis band is ambiguous.
+     - Port table updated, and no bench starts from .op in the band.
+     - quiescent and short_start.
+
+The reviewer found the thresholds well placed (a ratio of one resistor type
+against VREF), the dropout run clear of the falling threshold, and no loop
+loaded by the lockout. Its verdict was to build the lockout through the
+existing clamp (UV2) rather than as a separate pull-up.

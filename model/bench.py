@@ -5,11 +5,11 @@
 """Runs as the `model` command bench of signoff/lulldolimit.toml.
 
 Prints isc_error_pct (model against the transistors at I_REXT 15 uA),
-isc_sigma_pct (the mismatch budget, at the corners given by --budget) and
-the output noise estimate, each as `name = number`.
+isc_sigma_pct (the mismatch budget from the kit's threshold spread and each
+transistor's sensitivity) and the output noise estimate of model/noise.py,
+each as `name = number`.
 """
 
-import argparse
 import math
 import os
 import re
@@ -22,7 +22,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import limit  # noqa: E402
+from model import limit, noise  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
@@ -35,6 +35,15 @@ set ngbehavior=hsa
 """
 
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
+STEP = re.compile(r"^step m\.(\S+)\.msky130_fd_pr__[np]fet_g5v0d10v5 (\w+) = ([-+0-9.eE]+)\s*$")
+DEVICE = re.compile(r"^(X\w+)\s+(?:\S+\s+){4}sky130_fd_pr__([np]fet)_g5v0d10v5\s+(.*)$", re.I)
+
+# the blocks of each budget bench, by instance name
+BENCH_BLOCKS = {
+    "buffer": {"xbias": "bias", "xlb": "limit_buffer"},
+    "comparator": {"xbias": "bias", "xls": "limit_sense"},
+}
+STEP_V = 1e-3
 
 
 class SimulationError(RuntimeError):
@@ -45,9 +54,12 @@ class SimulationError(RuntimeError):
 # Running a deck
 # ----------------------------------------------------------------------------
 
-def run(deck, folder, header, netlist, values=None, wanted=()):
+def run(deck, folder, header, netlist, values=None, wanted=(), devices=()):
     """Runs one deck in its own folder and returns its printed figures."""
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / "devices.spice").write_text(
+        ".control\nset devices = ( " + " ".join(f"m.{name}.msky130_fd_pr__{kind}_g5v0d10v5"
+                                            for name, kind, *_ in devices) + " )\n.endc\n")
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "header.spice").write_text(header)
     (folder / "values.spice").write_text(
@@ -65,24 +77,50 @@ def run(deck, folder, header, netlist, values=None, wanted=()):
     if result.returncode != 0:
         raise SimulationError(f"{folder / deck}: ngspice exit {result.returncode}")
 
-    found = {}
+    found, steps = {}, {}
     for line in log.splitlines():
         match = FIGURE.match(line.strip())
         if match:
             found[match.group(1)] = float(match.group(2))
+        match = STEP.match(line.strip())
+        if match:
+            steps.setdefault(match.group(1), {})[match.group(2)] = float(match.group(3))
     for name in wanted:
         if name not in found or not math.isfinite(found[name]):
             raise SimulationError(f"{folder / deck}: no figure {name}")
+    for name, *_ in devices:
+        if name not in steps:
+            raise SimulationError(f"{folder / deck}: no threshold step of {name}")
+    found["steps"] = steps
     return found
 
 
-def mismatch_header(header, seed):
-    """The corner's header with the kit's mismatch switched on."""
-    text, count = re.subn(r"MC_MM_SWITCH=0", "MC_MM_SWITCH=1", header)
-    text, seeds = re.subn(r"\bseed=\d+", f"seed={seed}", text)
-    if count != 1 or seeds != 1:
-        raise SimulationError("header: no mismatch switch or seed to set")
-    return text
+def block_devices(netlist_text, bench):
+    """MOS instances of a budget bench's blocks: path, kind, W, L, mult."""
+    bodies, current = {}, None
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            current = words[1].lower()
+            bodies[current] = []
+        elif words[:1] == [".ends"]:
+            current = None
+        elif current:
+            bodies[current].append(line)
+    devices = []
+    for instance, block in BENCH_BLOCKS[bench].items():
+        if block not in bodies:
+            raise SimulationError(f"netlist: no subcircuit {block}")
+        for line in bodies[block]:
+            match = DEVICE.match(line.strip())
+            if not match:
+                continue
+            size = dict(re.findall(r"(\w+)=([\d.eE+-]+)", match.group(3)))
+            devices.append((f"{instance}.{match.group(1).lower()}", match.group(2),
+                            float(size["w"]), float(size["l"]), float(size.get("mult", 1))))
+    if not devices:
+        raise SimulationError(f"netlist: no transistors in the {bench} bench's blocks")
+    return devices
 
 
 # ----------------------------------------------------------------------------
@@ -93,13 +131,13 @@ BUFFER = ["vpin_v", "vref_v", "ifollower_a", "rext_ohm", "iref_a"]
 COMPARATOR = ["irep_trip_a", "ixnb2_a", "vrdrain_v"]
 
 
-def buffer_bench(folder, header, netlist):
-    return run("buffer.sp", folder, header, netlist, wanted=BUFFER)
+def buffer_bench(folder, header, netlist, devices=()):
+    return run("buffer.sp", folder, header, netlist, wanted=BUFFER, devices=devices)
 
 
-def comparator_bench(folder, header, netlist, iref_a, vgate_v):
+def comparator_bench(folder, header, netlist, iref_a, vgate_v, devices=()):
     found = run("comparator.sp", folder, header, netlist,
-                {"iref": iref_a, "vgate": vgate_v}, wanted=COMPARATOR)
+                {"iref": iref_a, "vgate": vgate_v}, wanted=COMPARATOR, devices=devices)
     found["iref_a"] = iref_a
     return found
 
@@ -131,34 +169,19 @@ def whole_bench(folder, header, netlist):
 
 
 # ----------------------------------------------------------------------------
-# Mismatch spread of the small blocks, by fixed-seed samples
+# Kit mismatch and array geometry
 # ----------------------------------------------------------------------------
 
-def spread(folder, header, netlist, nominal, samples):
-    values = dict((key, []) for key in limit.SPREAD)
-    for seed in range(1, samples + 1):
-        sampled = mismatch_header(header, seed)
-        table = {"buffer": buffer_bench(folder / f"buffer_{seed:03d}", sampled, netlist),
-                 "comparator": comparator_bench(folder / f"comparator_{seed:03d}", sampled, netlist,
-                                                nominal["comparator"]["iref_a"], nominal["array"]["vgate_v"])}
-        values["pin_offset_v"].append(limit.pin_offset(table))
-        values["floor_a"].append(limit.floor_current(table))
-        values["return_error"].append(limit.return_error(table))
-        values["reference_error"].append(limit.reference_error(table))
-        values["comparator_a"].append(limit.comparator_current(table))
-    return dict((key, float(np.std(value, ddof=1))) for key, value in values.items())
-
-
-def kit_avt(header):
-    """The kit's threshold mismatch of the 5 V PMOS, V um."""
+def kit_avt(header, kind):
+    """The kit's threshold mismatch of a 5 V transistor, V um."""
     globals_file = re.search(r"^\.include\s+(\S*models_global\.spice)", header, re.M)
     factor = re.search(r"^\.param\s+mismatch_factor=([-+0-9.eE]+)", header, re.M)
     if not globals_file or not factor:
         raise SimulationError("header: kit mismatch parameters not found")
     text = Path(globals_file.group(1)).read_text()
-    value = re.search(r"sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5\s*=\s*([-+0-9.eE]+)", text)
+    value = re.search(rf"sw_mm_vth0_sky130_fd_pr__{kind}_g5v0d10v5\s*=\s*([-+0-9.eE]+)", text)
     if not value:
-        raise SimulationError("kit: no threshold mismatch for pfet_g5v0d10v5")
+        raise SimulationError(f"kit: no threshold mismatch for {kind}_g5v0d10v5")
     return float(value.group(1)) * float(factor.group(1))
 
 
@@ -182,14 +205,18 @@ def array_geometry():
 # Parameter file
 # ----------------------------------------------------------------------------
 
-def write_parameters(path, corner, table):
+def write_parameters(path, corner, table, devices):
     lines = ["# parameters.toml : block testbench figures of one corner",
              "# generated by model/bench.py", "",
              f'corner = "{corner}"']
     for section, values in table.items():
         lines += ["", f"[{section}]"]
         width = max(len(key) for key in values)
-        lines += [f"{key:<{width}} = {value:.9g}" for key, value in values.items()]
+        lines += [f"{key:<{width}} = {value:.10g}" for key, value in values.items()]
+    for entry in devices:
+        lines += ["", "[[device]]"]
+        lines += [f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value:.10g}"
+                  for key, value in entry.items()]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -198,58 +225,72 @@ def write_parameters(path, corner, table):
 # ----------------------------------------------------------------------------
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--budget", nargs="*", default=[], help="corners that run the mismatch budget")
-    parser.add_argument("--samples", type=int, default=100)
-    args = parser.parse_args()
-
     corner = os.environ["SIGNOFF_CORNER"]
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    netlist_text = netlist.read_text()
+    buffer_devices = block_devices(netlist_text, "buffer")
+    comparator_devices = block_devices(netlist_text, "comparator")
 
     # nominal block figures, buffer first because it sets I_IREF
-    table = {"buffer": buffer_bench(folder / "buffer", header, netlist)}
-    iref = table["buffer"]["iref_a"]
+    buffer = buffer_bench(folder / "buffer", header, netlist, buffer_devices)
+    iref = buffer["iref_a"]
 
     # the comparator runs again at the gate voltage that the array finds
     first = comparator_bench(folder / "comparator_first", header, netlist, iref,
                              float(os.environ["SIGNOFF_VDD"]) - 1.7)
-    table["array"] = array_bench(folder / "array", header, netlist, first["irep_trip_a"], first["vrdrain_v"])
-    table["comparator"] = comparator_bench(folder / "comparator", header, netlist, iref, table["array"]["vgate_v"])
-    if abs(table["comparator"]["irep_trip_a"] / first["irep_trip_a"] - 1) > 1e-3:
+    array = array_bench(folder / "array", header, netlist, first["irep_trip_a"], first["vrdrain_v"])
+    comparator = comparator_bench(folder / "comparator", header, netlist, iref, array["vgate_v"],
+                                  comparator_devices)
+    if abs(comparator["irep_trip_a"] / first["irep_trip_a"] - 1) > 1e-3:
         raise SimulationError("comparator trip moved with the gate voltage")
 
     whole = whole_bench(folder / "whole", header, netlist)
     transistors = whole["isc_a"]
 
-    if corner in args.budget:
-        table["spread"] = spread(folder / "samples", header, netlist, table, args.samples)
-        table["replica"] = dict(array_geometry(), avt_v_um=kit_avt(header))
+    steps = []
+    for bench, found, devices in (("buffer", buffer, buffer_devices),
+                                  ("comparator", comparator, comparator_devices)):
+        for name, kind, width, length, mult in devices:
+            steps.append(dict({"name": name, "bench": bench, "kind": kind,
+                               "w_um": width, "l_um": length, "mult": mult},
+                              **found["steps"][name]))
+    table = {
+        "buffer": dict((key, buffer[key]) for key in BUFFER),
+        "comparator": dict((key, comparator[key]) for key in COMPARATOR + ["iref_a"]),
+        "array": array,
+        "kit": {"avt_nfet_v_um": kit_avt(header, "nfet"), "avt_pfet_v_um": kit_avt(header, "pfet"),
+                "step_v": STEP_V},
+        "replica": array_geometry(),
+        "whole": {"isc_a": transistors},
+    }
+    write_parameters(folder / "parameters.toml", corner, table, steps)
 
-    write_parameters(folder / "parameters.toml", corner, table)
     parameters = limit.load(folder / "parameters.toml")
     terms = limit.terms(parameters)
     model = limit.limit(terms)
+    parts, total = limit.budget(parameters)
 
     figures = {
         "isc_model_ma": 1e3 * model,
         "isc_transistor_ma": 1e3 * transistors,
         "isc_error_pct": limit.error_pct(model, transistors),
+        "isc_sigma_pct": total,
         "pin_offset_mv": 1e3 * terms["pin_offset_v"],
         "floor_ua": 1e6 * terms["floor_a"],
         "return_error_pct": 100 * terms["return_error"],
         "reference_error_pct": 100 * terms["reference_error"],
         "comparator_ua": 1e6 * terms["comparator_a"],
         "replica_error_pct": 100 * terms["replica_error"],
-        "replica_floor_v": table["comparator"]["vrdrain_v"],
+        "replica_floor_v": comparator["vrdrain_v"],
         "ideal_isc_ma": 1e3 * limit.ideal_limit(terms["rext_ohm"]),
     }
-    if "spread" in parameters:
-        parts, total = limit.budget(parameters)
-        for name, value in parts.items():
-            figures[f"sigma_{name}_pct"] = value
-        figures["isc_sigma_pct"] = total
+    for group, value in sorted(parts.items()):
+        figures["sigma_" + re.sub(r"\W+", "_", group) + "_pct"] = value
+
+    # output noise at 30 mA, an estimate from .noise
+    figures.update(noise.measure(Path(os.environ["SIGNOFF_HEADER"]), netlist, folder / "noise"))
 
     for name, value in figures.items():
         if not math.isfinite(value):
@@ -260,6 +301,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, limit.ParameterError, OSError, KeyError) as error:
+    except (SimulationError, limit.ParameterError, noise.NoiseError, OSError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

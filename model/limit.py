@@ -28,8 +28,6 @@ REQUIRED = {
     "array": ["irep_a", "ipass_a", "replica_gm_per_a"],
 }
 
-SPREAD = ["pin_offset_v", "floor_a", "return_error", "reference_error", "comparator_a"]
-
 
 class ParameterError(ValueError):
     pass
@@ -54,10 +52,10 @@ def load(path):
     for section, keys in REQUIRED.items():
         for key in keys:
             number(table, section, key)
-    if "spread" in table:
-        for key in SPREAD:
-            if number(table, "spread", key) < 0:
-                raise ParameterError(f"spread.{key} is negative")
+    if "kit" in table:
+        for key in ("avt_nfet_v_um", "avt_pfet_v_um", "step_v"):
+            if number(table, "kit", key) <= 0:
+                raise ParameterError(f"kit.{key} must be positive")
     return table
 
 
@@ -133,47 +131,112 @@ def error_pct(model_a, transistor_a):
 # Mismatch budget
 # ----------------------------------------------------------------------------
 
-def sensitivity(t, name, step):
-    """d ln(I_LIM) / d term, by a central difference."""
-    up = dict(t, **{name: t[name] + step})
-    down = dict(t, **{name: t[name] - step})
-    return (math.log(limit(up)) - math.log(limit(down))) / (2 * step)
-
-
-STEPS = {
-    "pin_offset_v": 1e-4,
-    "floor_a": 1e-9,
-    "return_error": 1e-4,
-    "reference_error": 1e-4,
-    "comparator_a": 1e-9,
-    "replica_error": 1e-4,
+# matched groups, by block and device; a device not named here counts in
+# its block's "other"
+GROUPS = {
+    "limit_buffer": {
+        "pin buffer": ["xn2", "xn4", "xn5", "xp2", "xp3", "xn6"],
+        "floor sink": ["xn1", "xn3"],
+        "return mirror": ["xp4a", "xp4b", "xp5", "xk4a", "xk4b", "xk5", "xn8", "xpkb"],
+        "current cap": ["xn7", "xpbd", "xpc"],
+    },
+    "limit_sense": {
+        "reference mirror": ["xnb1", "xnb2"],
+        "comparator": ["xnc", "xnr", "xpr", "xpl", "xpi", "xni", "xpp", "xnp", "xnd"],
+        "matching loop": ["xmt", "xma", "xmb", "xml1", "xml2", "xml3", "xml4", "xmn1", "xmn2", "xnm"],
+    },
+    "bias": {"bias": ["xn0", "xn1", "xp0", "xp1", "xp2", "xp3"]},
 }
+
+BLOCKS = {"xlb": "limit_buffer", "xls": "limit_sense", "xbias": "bias"}
+
+BENCH_FIGURES = {
+    "buffer": ["vpin_v", "ifollower_a", "iref_a"],
+    "comparator": ["irep_trip_a", "ixnb2_a"],
+}
+
+
+def group_of(device):
+    """Matched group of a device path such as xlb.xp5."""
+    instance, name = device.split(".", 1)
+    block = BLOCKS.get(instance)
+    if block is None:
+        raise ParameterError(f"device {device} is in no known block")
+    for group, members in GROUPS[block].items():
+        if name in members:
+            return group
+    return f"{block} other"
+
+
+def sigma_vt(avt_v_um, width_um, length_um, mult=1):
+    """The kit's threshold spread of one instance, V."""
+    return avt_v_um / math.sqrt(width_um * length_um * mult)
 
 
 def replica_sigma(avt_v_um, width_um, length_um, replica_units, pass_units, gm_per_a):
     """Replica ratio sigma: threshold spread of both groups times gm / I."""
     area = width_um * length_um
-    sigma_vt = avt_v_um * math.sqrt(1 / (replica_units * area) + 1 / (pass_units * area))
-    return gm_per_a * sigma_vt
+    sigma = avt_v_um * math.sqrt(1 / (replica_units * area) + 1 / (pass_units * area))
+    return gm_per_a * sigma
 
 
 def quadrature(contributions):
     return math.sqrt(sum(value * value for value in contributions))
 
 
+def stepped(table, bench, device):
+    """The parameter table with one bench's figures from a threshold step."""
+    changed = {section: dict(values) for section, values in table.items() if isinstance(values, dict)}
+    for key in BENCH_FIGURES[bench]:
+        changed[bench][key] = number({"step": device}, "step", key)
+    return changed
+
+
+def device_slopes(table):
+    """d ln(I_LIM) / d V_T of each device, summed over the benches it is in."""
+    step = number(table, "kit", "step_v")
+    nominal = math.log(limit(terms(table)))
+    slopes = {}
+    for device in table.get("device", []):
+        name, bench = device.get("name"), device.get("bench")
+        if not isinstance(name, str) or bench not in BENCH_FIGURES:
+            raise ParameterError(f"device entry without a name or a known bench: {device!r}")
+        moved = math.log(limit(terms(stepped(table, bench, device))))
+        slopes[name] = slopes.get(name, 0.0) + (moved - nominal) / step
+    if not slopes:
+        raise ParameterError("no device steps for the budget")
+    return slopes
+
+
 def budget(table):
-    """Relative sigma of the limit from each group, and their sum, in %."""
+    """Relative sigma of the limit, in %, from each matched group and in all."""
+    avt = {"nfet": number(table, "kit", "avt_nfet_v_um"), "pfet": number(table, "kit", "avt_pfet_v_um")}
+    geometry = {}
+    for device in table.get("device", []):
+        kind = device.get("kind")
+        if kind not in avt:
+            raise ParameterError(f"device {device.get('name')!r} has no kind nfet or pfet")
+        geometry[device["name"]] = sigma_vt(avt[kind], number({"d": device}, "d", "w_um"),
+                                            number({"d": device}, "d", "l_um"),
+                                            number({"d": device}, "d", "mult"))
+
+    variance = {}
+    for name, slope in device_slopes(table).items():
+        group = group_of(name)
+        variance[group] = variance.get(group, 0.0) + (100 * slope * geometry[name]) ** 2
+
     t = terms(table)
-    spread = dict((key, number(table, "spread", key)) for key in SPREAD)
-    spread["replica_error"] = replica_sigma(
-        number(table, "replica", "avt_v_um"),
-        number(table, "replica", "width_um"),
-        number(table, "replica", "length_um"),
-        number(table, "replica", "replica_units"),
-        number(table, "replica", "pass_units"),
-        number(table, "array", "replica_gm_per_a"),
-    )
-    parts = {}
-    for name, sigma in spread.items():
-        parts[name] = 100 * abs(sensitivity(t, name, STEPS[name])) * sigma
+    replica = replica_sigma(avt["pfet"], number(table, "replica", "width_um"),
+                            number(table, "replica", "length_um"), number(table, "replica", "replica_units"),
+                            number(table, "replica", "pass_units"), number(table, "array", "replica_gm_per_a"))
+    variance["replica"] = (100 * abs(sensitivity(t, "replica_error", 1e-4)) * replica) ** 2
+
+    parts = dict((group, math.sqrt(value)) for group, value in variance.items())
     return parts, quadrature(parts.values())
+
+
+def sensitivity(t, name, step):
+    """d ln(I_LIM) / d term, by a central difference."""
+    up = dict(t, **{name: t[name] + step})
+    down = dict(t, **{name: t[name] - step})
+    return (math.log(limit(up)) - math.log(limit(down))) / (2 * step)

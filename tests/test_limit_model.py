@@ -84,28 +84,65 @@ def test_replica_sigma():
     assert sigma == pytest.approx(6.012e-3, rel=1e-3)
 
 
+def test_sigma_vt_scales_with_area_and_mult():
+    assert limit.sigma_vt(0.012, 16, 9) == pytest.approx(1e-3)
+    assert limit.sigma_vt(0.0082, 16, 4, 94) == pytest.approx(0.0082 / (64 * 94) ** 0.5)
+
+
+def test_groups():
+    assert limit.group_of("xlb.xp5") == "return mirror"
+    assert limit.group_of("xls.xnb1") == "reference mirror"
+    assert limit.group_of("xls.xpcl") == "limit_sense other"
+    with pytest.raises(limit.ParameterError):
+        limit.group_of("xea.xna")
+
+
 def test_quadrature_in_both_orders():
     assert limit.quadrature([0.3, 0.4]) == pytest.approx(0.5)
     assert limit.quadrature([0.4, 0.3]) == pytest.approx(0.5)
     assert limit.quadrature([0.3, 0.4]) < 0.3 + 0.4
 
 
-def test_budget_with_unequal_groups_in_both_orders(tmp_path):
-    parts, total = limit.budget(limit.load(CASES / "limit_spread.toml"))
-    assert parts["return_error"] == pytest.approx(0.3, rel=1e-6)
-    assert parts["reference_error"] == pytest.approx(0.4, rel=1e-6)
-    assert total == pytest.approx(0.5, rel=1e-6)
+def spread_case(tmp_path, text):
+    path = tmp_path / "case.toml"
+    path.write_text(text)
+    return limit.budget(limit.load(path))
 
-    swapped = (CASES / "limit_spread.toml").read_text()
-    swapped = swapped.replace("return_error    = 0.003", "return_error    = 0.00X")
-    swapped = swapped.replace("reference_error = 0.004", "reference_error = 0.003")
-    swapped = swapped.replace("return_error    = 0.00X", "return_error    = 0.004")
-    path = tmp_path / "swapped.toml"
-    path.write_text(swapped)
-    parts, total = limit.budget(limit.load(path))
-    assert parts["return_error"] == pytest.approx(0.4, rel=1e-6)
-    assert parts["reference_error"] == pytest.approx(0.3, rel=1e-6)
-    assert total == pytest.approx(0.5, rel=1e-6)
+
+def test_budget_with_unequal_groups_in_both_orders(tmp_path):
+    text = (CASES / "limit_spread.toml").read_text()
+    parts, total = spread_case(tmp_path, text)
+    assert parts["return mirror"] == pytest.approx(0.29955, rel=1e-3)
+    assert parts["reference mirror"] == pytest.approx(0.39920, rel=1e-3)
+    assert parts["replica"] == 0
+    assert total == pytest.approx(0.4991, rel=1e-3)
+
+    # the two steps exchanged
+    swapped = text.replace("iref_a      = 8.024e-6", "iref_a      = 8.032e-6")
+    swapped = swapped.replace("188.752e-6", "188.564e-6")
+    parts, total = spread_case(tmp_path, swapped)
+    assert parts["return mirror"] == pytest.approx(0.39920, rel=1e-3)
+    assert parts["reference mirror"] == pytest.approx(0.29955, rel=1e-3)
+    assert total == pytest.approx(0.4991, rel=1e-3)
+
+    # the device entries in the other order
+    head, first, second = text.split("[[device]]")
+    parts, total = spread_case(tmp_path, head + "[[device]]" + second + "\n[[device]]" + first)
+    assert total == pytest.approx(0.4991, rel=1e-3)
+
+
+def test_one_device_in_two_benches_adds_before_squaring(tmp_path):
+    text = (CASES / "limit_spread.toml").read_text().replace('"xls.xnb2"', '"xlb.xp5"')
+    text = text.replace("188.752e-6", "187.436e-6")
+    parts, total = spread_case(tmp_path, text)
+    assert parts["return mirror"] == pytest.approx(0.0, abs=1e-3)
+    assert total == pytest.approx(0.0, abs=1e-3)
+
+
+def test_replica_group_from_the_kit_spread(tmp_path):
+    text = (CASES / "limit_spread.toml").read_text().replace("replica_gm_per_a = 0.0", "replica_gm_per_a = 2.0")
+    parts, _ = spread_case(tmp_path, text)
+    assert parts["replica"] == pytest.approx(0.6012, rel=1e-3)
 
 
 # ----------------------------------------------------------------------------
@@ -138,9 +175,15 @@ def test_figure_that_is_not_a_number_fails(tmp_path):
         limit.load(path)
 
 
-def test_negative_spread_fails(tmp_path):
+def test_kit_spread_must_be_positive(tmp_path):
     path = tmp_path / "negative.toml"
     shutil.copy(CASES / "limit_spread.toml", path)
-    path.write_text(path.read_text().replace("return_error    = 0.003", "return_error    = -0.003"))
-    with pytest.raises(limit.ParameterError, match="negative"):
+    path.write_text(path.read_text().replace("avt_nfet_v_um = 0.010", "avt_nfet_v_um = -0.010"))
+    with pytest.raises(limit.ParameterError, match="positive"):
         limit.load(path)
+
+
+def test_device_without_kind_fails(tmp_path):
+    text = (CASES / "limit_spread.toml").read_text().replace('kind        = "nfet"', 'kind        = "npn"')
+    with pytest.raises(limit.ParameterError, match="kind"):
+        spread_case(tmp_path, text)

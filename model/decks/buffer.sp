@@ -1,6 +1,7 @@
 * buffer : REXT pin, floor sink and return mirror at I_REXT 15 uA
 .include header.spice
 .include cells.spice
+.include devices.spice
 
 VIN   vin  0 {vdd}
 VREFS vrefs 0 {vref}
@@ -32,5 +33,20 @@ echo "vref_v = $&vreference"
 echo "ifollower_a = $&ifollower"
 echo "rext_ohm = $&rext"
 echo "iref_a = $&iref"
+
+* each transistor's threshold 1 mV up in turn, for the mismatch budget
+foreach device $devices
+  let before = @{$device}[delvto]
+  set restore = "$&before"
+  alter @{$device}[delvto] = before + 1m
+  op
+  let vpin = v(rext)
+  let ifollower = -i(v.xlb.vpb)
+  let iref = i(viref)
+  echo "step $device vpin_v = $&vpin"
+  echo "step $device ifollower_a = $&ifollower"
+  echo "step $device iref_a = $&iref"
+  alter @{$device}[delvto] = $restore
+end
 .endc
 .end

@@ -2,6 +2,7 @@
 .include header.spice
 .include cells.spice
 .include values.spice
+.include devices.spice
 
 VIN   vin  0 {vdd}
 IBS   0 ibias {ibias}
@@ -22,21 +23,44 @@ IREP  vin rdrain 0
 VGATE gate 0 {vgate}
 
 .control
-save v(vin) v(rdrain) v(xls.clg) v(xls.cmp) @m.xls.xnb2.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(vin) v(rdrain) v(xls.clg) @m.xls.xnb2.msky130_fd_pr__nfet_g5v0d10v5[id]
 let nominal = 23.5*@iref[dc]
-let from = 0.9*nominal
-let to = 1.1*nominal
-let step = (to - from)/400
-dc irep $&from $&to $&step
+let half = @vin[dc]/2
+let low = nominal*0.97
+let high = nominal*1.03
+let coarse_step = nominal*1e-3
+let fine_step = nominal*2e-5
 
 * the comparator's gain is high, so the trip is taken where its output
-* crosses half the supply
-let half = v(vin)[0]/2
+* crosses half the supply, first in a coarse sweep and then in a fine one
+* of 4 nA steps
+dc irep $&low $&high $&coarse_step
+meas dc coarse when v(xls.clg) = $&half fall=1
+let from = coarse - nominal*1e-3
+let to = coarse + nominal*1e-3
+dc irep $&from $&to $&fine_step
 meas dc irep_trip when v(xls.clg) = $&half fall=1
 meas dc ixnb2 find @m.xls.xnb2.msky130_fd_pr__nfet_g5v0d10v5[id] when v(xls.clg) = $&half fall=1
 meas dc vrdrain find v(rdrain) when v(xls.clg) = $&half fall=1
 echo "irep_trip_a = $&irep_trip"
 echo "ixnb2_a = $&ixnb2"
 echo "vrdrain_v = $&vrdrain"
+
+* each transistor's threshold 1 mV up in turn, for the mismatch budget
+foreach device $devices
+  let before = @{$device}[delvto]
+  set restore = "$&before"
+  alter @{$device}[delvto] = before + 1m
+  dc irep $&low $&high $&coarse_step
+  meas dc coarse when v(xls.clg) = $&half fall=1
+  let from = coarse - nominal*1e-3
+  let to = coarse + nominal*1e-3
+  dc irep $&from $&to $&fine_step
+  meas dc irep_trip when v(xls.clg) = $&half fall=1
+  meas dc ixnb2 find @m.xls.xnb2.msky130_fd_pr__nfet_g5v0d10v5[id] when v(xls.clg) = $&half fall=1
+  echo "step $device irep_trip_a = $&irep_trip"
+  echo "step $device ixnb2_a = $&ixnb2"
+  alter @{$device}[delvto] = $restore
+end
 .endc
 .end

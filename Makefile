@@ -7,7 +7,7 @@ PYTHON  ?= python3
 PDK_ROOT ?= /opt/pdk
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: typical test unit layout signoff pending plots crossings clean
+.PHONY: typical test unit layout signoff pending curves crossings clean
 
 # ----------------------------------------------------------------------------
 # Main job: the whole regulator at the typical corner
@@ -56,14 +56,17 @@ build/pass_array.gds: layout/pass_array.tcl
 	@test -s $@ || { tail -n 20 build/pass_array.magic.log; echo "layout: no $@"; exit 1; }
 
 # ----------------------------------------------------------------------------
-# Datasheet plots, from typical runs
+# Datasheet curves, outside CI
 # ----------------------------------------------------------------------------
 
-plots:
-	$(SIM) function --corner tt --samples 0 > /dev/null
-	$(SIM) limit --corner tt --samples 0 > /dev/null
-	$(SIM) load_burst --corner tt --samples 0 > /dev/null
-	$(PYTHON) doc/plots.py build/signoff doc
+# The noise curve reads the model bench's run, which is not built yet, so it
+# is left out of the default list (make curves CURVES=noise draws it).
+CURVES     := limit pin loop_regulation load_step startup short short_start load_burst psrr
+CURVES_OUT := build/curves
+NOISE_CSV  := $(CURVES_OUT)/model/spec/model/tt/noise_density.csv
+
+curves: build/pass_array.gds
+	$(PYTHON) doc/curves/curves.py --out $(CURVES_OUT) --doc doc --noise-csv $(NOISE_CSV) $(CURVES)
 
 # ----------------------------------------------------------------------------
 # Corner crossings, outside CI

@@ -53,5 +53,6 @@ end
 let vedge_mv = vedge*1000
 echo "vout_short_edge_mv = $&vedge_mv"
 wrdata function.txt v(vout) v(xdut.gate) v(xdut.xls.cmp) v(xdut.xls.clg) v(rext)
+wrdata function_supply.txt v(vin) i(vin)
 .endc
 .end

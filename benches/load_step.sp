@@ -69,5 +69,6 @@ echo "undershoot_mv = $&undershoot"
 echo "overshoot_mv = $&overshoot"
 echo "release_dip_mv = $&dip"
 echo "ringing_pct = $&ringing"
+wrdata load_step.txt v(vout)
 .endc
 .end

@@ -40,6 +40,8 @@ foreach ua 20 0
   echo "startup_short_peak_ma = $&peak"
   echo "startup_short_peak_{$ua}ua_ma = $&peak"
   echo "startup_short_settled_{$ua}ua_ma = $&settled"
+  set file = "short_start_{$ua}ua.txt"
+  wrdata $file i(vin) v(vout) v(xdut.gate)
 end
 .endc
 .end

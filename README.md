@@ -17,7 +17,7 @@ for ngspice on the SKY130 kit under PDK_ROOT. The design is at transistor
 level. The pass array is drawn in Magic and every row is signed off on its
 extraction at the four sign-off corners, and at the crossings that the array
 bears on. The Python model is not built yet, and a slow supply ramp into a
-short is not yet limited (section 7).
+short is not yet limited (section 8).
 
 ## 1 Design
 
@@ -213,22 +213,91 @@ others, as the source column says. Mismatch rows use 30 fixed-seed samples
 The own rows come from the design review (doc/design_review.rst). Every loop
 is measured by Tian's double injection at a probe inside the IP, with the
 DC path closed, and benches/loopgain.py turns the two runs into a margin.
-A 10 ms supply ramp into a shorted output is not yet limited (section 7).
+A 10 ms supply ramp into a shorted output is not yet limited (section 8).
 
-The plots below were made by `make plots` from the tt runs of the function,
-limit and load_burst benches, with the extracted pass array. The first shows start-up
-into 110 Ohm and 1 uF, a 200 us short to VSS and recovery, the second the
-limit against I_REXT with the pin open and at 5 to 20 uA, and the third
-30 mA applied 1 ms after start-up, released, and applied again 300 us
-later.
+## 6 Typical curves
 
-![Start-up, short and recovery at tt](doc/function_tt.png)
+The curves below are drawn by `make curves` from its own runs under
+build/curves, one `signoff sim` call for each bench with no mismatch
+samples (2026-12-24, in the work tree). Every run simulates the extracted
+pass array with the other blocks on their schematics, and every picture
+names its corners and its run folder below the plot. The next table lists
+the pictures with their benches and corners.
 
-![Short-circuit current against I_REXT at tt](doc/limit_tt.png)
+| Picture | Bench | Run folder | Corners | Conditions |
+|---------|-------|------------|---------|------------|
+| doc/limit_corners.png | limit | build/curves/limit | tt, ss_hot, ss_cold, ff_cold | VIN 3.7 and 5.5 V, VOUT held at 0 V |
+| doc/pin_corners.png | pin | build/curves/pin | tt, ss_hot, ss_cold, ff_cold | VIN 3.7, 4.6 and 5.5 V, no load |
+| doc/loop_regulation_tt.png | loop_regulation | build/curves/loop_regulation | tt | no load and 30 mA |
+| doc/load_step_tt.png | load_step | build/curves/load_step | tt | 1 to 30 mA and release to no load |
+| doc/startup_tt.png | function | build/curves/function | tt | VIN ramp of 100 us into 110 Ohm |
+| doc/short_tt.png | function | build/curves/function | tt | output short for 200 us and recovery |
+| doc/short_start_tt.png | short_start | build/curves/short_start | tt | VIN ramp of 100 us into a shorted output |
+| doc/load_burst_tt.png | load_burst | build/curves/load_burst | tt | 30 mA bursts after start-up and after a release |
+| doc/psrr_corners.png | psrr (doc/curves/psrr.sp) | build/curves/psrr | tt, ss_hot, ff_cold | 30 mA, each corner's own VIN |
+
+The limit follows 3000 x (I_REXT + 1 uA) at every corner and both ends of
+VIN. From 5 to 20 uA it lies 0.6 to 6.0% above the line, the most at
+ss_cold and 5.5 V, and 33.4 to 34.3 mA at 10 uA and 63.4 to 64.5 mA at
+20 uA against the specification's 15% band.
+
+![Short-circuit current against I_REXT at the four corners](doc/limit_corners.png)
+
+The REXT pin stays flat against I_REXT and rises with VIN, from 0.09 to
+1.17 mV at 3.7 V to 3.07 to 4.86 mV at 5.5 V over the four corners.
+
+![REXT pin error against I_REXT and VIN at the four corners](doc/pin_corners.png)
+
+The regulation loop crosses over at 6.0 kHz with 71.6 degrees of margin
+with no load, and at 507 kHz with 67.2 degrees at 30 mA. The loop gain is
+computed by benches/loopgain.py from the bench's two injection runs.
+
+![Regulation loop gain and phase at tt](doc/loop_regulation_tt.png)
+
+The 1 to 30 mA step with 1 us edges pulls VOUT down by 14.7 mV, and the
+release to no load lifts it by 16.4 mV, from which it settles in about
+400 us.
+
+![Load step at tt](doc/load_step_tt.png)
+
+At start-up the limit holds the supply current at 63 mA while the 1 uF
+charges, and VOUT reaches 97% of 3.3 V 188 us after the VIN ramp starts.
+
+![Start-up at tt](doc/startup_tt.png)
+
+With the output shorted the supply current settles at 63.7 mA, after a
+peak of 193 mA in the first microseconds, before the limit loop has pulled
+the gate up. Into a shorted output at start-up the current rises to
+64.1 mA at I_REXT 20 uA and 6.5 mA with the pin open, and settles at 63.7
+and 3.5 mA.
+
+![Output short and recovery at tt](doc/short_tt.png)
+
+![Start-up into a shorted output at tt](doc/short_start_tt.png)
+
+A 30 mA load applied 1 ms after start-up, and again 300 us after its
+release, dips VOUT by 19.1 and 18.8 mV.
 
 ![30 mA bursts after start-up and after a release at tt](doc/load_burst_tt.png)
 
-## 6 Use
+The supply rejection comes from doc/curves/psrr.sp, a deck that only
+`make curves` runs and that no row of the specification judges. It puts an
+AC source in series with VIN at 30 mA, with I_REXT 20 uA and the 1 uF
+output capacitor, and reads VOUT against it with the kit's models. VREF
+and IBIAS come from ideal bench sources behind their source impedances,
+so the supply rejection of the chip's reference and bias is not in the
+curve. The rejection is 71 to 76 dB at 1 kHz and 64 to 69 dB at 100 kHz
+at tt and ff_cold, and 32 and 28 dB at ss_hot, with 3.7 V on VIN at
+125 C.
+
+![Supply rejection at 30 mA at tt, ss_hot and ff_cold](doc/psrr_corners.png)
+
+The output noise density is not drawn yet. It will come from the noise
+estimate of the model bench, which is not built (section 8), and
+`make curves CURVES=noise` will draw doc/noise_tt.png from the table
+noise_density.csv in that bench's run folder (NOISE_CSV in the Makefile).
+
+## 7 Use
 
 The project needs ngspice 45, Magic 8.3, the SKY130 kit (sky130A) under
 PDK_ROOT, Python 3 with numpy, scipy, pytest and matplotlib (and the klayout
@@ -255,17 +324,19 @@ yet.
 Outside CI, `make crossings` runs each block's shortest bench at the
 crossings of the specification's ranges, on the schematic and then with
 the extracted array, and rewrites doc/crossings.rst (about 20 minutes).
-`make plots` remakes the plots of section 5, and `make layout` the layout
-and its picture.
+`make curves` runs the benches of the typical curves and redraws them
+(section 6, 16 minutes on this machine), and `make layout` the layout and
+its picture.
 
     make crossings
+    make curves
     make layout
 
 `.ci/run` installs the Python packages (and make, if missing) and then runs
 `make test`. Design failures met so far, with their causes and fixes, are in
 doc/failures.rst.
 
-## 7 Open items
+## 8 Open items
 
 The following parts are not built yet, and are listed in signoff/pending.
 

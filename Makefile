@@ -59,11 +59,10 @@ build/pass_array.gds: layout/pass_array.tcl
 # Datasheet curves, outside CI
 # ----------------------------------------------------------------------------
 
-# The noise curve reads the model bench's run, which is not built yet, so it
-# is left out of the default list (make curves CURVES=noise draws it).
-CURVES     := limit pin loop_regulation load_step startup short short_start load_burst psrr
+# The noise curve reads the noise_density.csv of the model bench's tt run.
+CURVES     := limit pin loop_regulation load_step startup short short_start load_burst psrr line_step dropout_recovery noise
 CURVES_OUT := build/curves
-NOISE_CSV  := $(CURVES_OUT)/model/spec/model/tt/noise_density.csv
+NOISE_CSV  := $(CURVES_OUT)/model/spec/model/tt/noise/noise_density.csv
 
 curves: build/pass_array.gds
 	$(PYTHON) doc/curves/curves.py --out $(CURVES_OUT) --doc doc --noise-csv $(NOISE_CSV) $(CURVES)

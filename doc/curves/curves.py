@@ -46,6 +46,8 @@ class CurveError(Exception):
 # generated configuration, which includes the sign-off one.
 EXTRA_BENCHES = {
     "psrr": "doc/curves/psrr.sp",
+    "line_step": "doc/curves/line_step.sp",
+    "dropout_recovery": "doc/curves/dropout_recovery.sp",
 }
 
 
@@ -67,6 +69,8 @@ RUNS = {
     "load_burst":      Run("load_burst", ("tt",)),
     "psrr":            Run("psrr", ("tt", "ss_hot", "ff_cold"), config=GENERATED),
     "model":           Run("model", ("tt",)),
+    "line_step":       Run("line_step", ("tt", "ss_hot", "ff_cold"), at="vdd=5.5", config=GENERATED),
+    "dropout_recovery": Run("dropout_recovery", ("tt", "ss_hot", "ff_cold"), at="vdd=5.0", config=GENERATED),
 }
 
 
@@ -463,11 +467,45 @@ def plot_psrr(out, doc):
     save(fig, doc / "psrr_corners.png")
 
 
+def plot_supply_steps(out, doc, name, title, picture):
+    run = out / name
+    folder = run / "spec" / name
+    corners = RUNS[name].corners
+    fig, (output, supply) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
+    for corner in corners:
+        found = sorted(folder.glob(f"{corner}_vdd_*"))
+        if len(found) != 1:
+            raise CurveError(f"{folder}: expected one run at {corner}, found {len(found)}")
+        time_s, (vout, vin, _) = waveform(found[0] / f"{name}.txt", 3)
+        lines = output.plot(time_s * 1e6, vout, label=corner)
+        supply.plot(time_s * 1e6, vin, color=lines[0].get_color())
+    output.set_ylabel("VOUT (V)")
+    output.set_title(title)
+    output.legend(fontsize=8, loc="lower right")
+    supply.set_ylabel("VIN (V)")
+    supply.set_xlabel("time (us)")
+    for axis in (output, supply):
+        axis.grid(alpha=0.3)
+    caption(fig, ", ".join(corners), source(run), folder)
+    save(fig, doc / picture)
+
+
+def plot_line_step(out, doc):
+    plot_supply_steps(out, doc, "line_step", "VIN 3.7 to 5.5 V and back in 1 us at 30 mA, no specification row",
+                      "line_step_corners.png")
+
+
+def plot_dropout_recovery(out, doc):
+    plot_supply_steps(out, doc, "dropout_recovery",
+                      "VIN 5 to 3 V and back in 10 us at 30 mA, no specification row",
+                      "dropout_recovery_corners.png")
+
+
 def plot_noise(out, doc, csv):
     freq, density, without = noise_density(csv)
     fig, axis = plt.subplots(figsize=SIZE)
-    axis.loglog(freq, density, label="with poly resistor noise added")
-    axis.loglog(freq, without, "--", label="without the added poly resistor noise")
+    axis.loglog(freq, density, label="total, 30 mA")
+    axis.loglog(freq, without, "--", label="without the poly resistors")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("output noise (nV/rtHz)")
     axis.set_title("Output noise density, model estimate")
@@ -492,6 +530,8 @@ CURVES = {
     "short_start":     (["short_start"],     plot_short_start),
     "load_burst":      (["load_burst"],      plot_load_burst),
     "psrr":            (["psrr"],            plot_psrr),
+    "line_step":       (["line_step"],       plot_line_step),
+    "dropout_recovery": (["dropout_recovery"], plot_dropout_recovery),
     "noise":           (["model"],           None),
 }
 

@@ -14,7 +14,7 @@ SIM     := signoff sim $(CONFIG)
 # ----------------------------------------------------------------------------
 
 typical:
-	@for bench in function limit quiescent loop_regulation loop_limit loop_replica; do \
+	@for bench in function limit quiescent loop_regulation loop_limit loop_replica model; do \
 		$(SIM) $$bench --corner tt --samples 0 | head -n 1 || exit 1; \
 	done
 

@@ -20,7 +20,8 @@ from pathlib import Path
 CONFIGS = ["signoff/lulldolimit.limits.toml", "signoff/lulldolimit.toml"]
 
 # every bench simulates the extracted pass array; model is its own source
-SOURCE = {"model": "model against the extracted array"}
+SOURCE = {"model": "model against the extracted array",
+          "return_mirror": "schematic of bias and limit_buffer"}
 
 
 def rows():

@@ -1,0 +1,514 @@
+===============================================================================
+lulldolimit datasheet
+===============================================================================
+
+3.3 V, 30 mA PMOS low-dropout regulator with an externally set current limit,
+for SKY130 on 5 V g5v0d10v5 devices.
+
+1 Description
+===============================================================================
+
+lulldolimit regulates 3.3 V at up to 30 mA from VIN 3.7 to 5.5 V over -40 to
+125 C, and is stable with 1 uF and 20 mOhm on its output. One board resistor
+from the REXT pin to VSS sets the short-circuit current to
+
+.. code-block:: text
+
+    I_LIM = 3000 x (I_REXT + 1 uA),   I_REXT = 1.25 V / R_EXT
+
+untrimmed, within 15% at 10 and 20 uA. The limit is ported from the article
+"Internal LDO Circuit Offers External Control Of Current Limiting" (C.
+Stanescu, C. Dinca, R. Iacob, O. Profirescu, ON Semiconductor), Fig. 1 and
+Fig. 2. The IP has no logic, no enable and no trim. The reference (1.25 V)
+and a 1 uA bias current come from the chip.
+
+A Miller two-stage error amplifier drives the gate of a 500-unit PMOS pass
+device, and a res_high_po divider of about 50 uA feeds back VOUT and is the
+minimum load. A unity-gain buffer copies VREF onto the REXT pin through an
+NMOS follower in deep n-well, and a 1 uA sink keeps the follower on with the
+pin open. A cascoded PMOS mirror returns half the follower current as
+I_REF, and a reference mirror multiplies it by 23.5 onto the comparator node.
+Two replica units at the array's centroid carry 1/250 of the pass current,
+with their drain held at VOUT by a matching loop down to a floor below 1 V.
+When the replica current reaches the mirrored reference, a comparator turns
+on a clamp from VIN to the pass gate, and a Miller capacitor across the clamp
+integrates the error, so the limit has no finite-gain error. Three small
+circuits bring the error amplifier back from its rails within a few
+microseconds after a short or a load release.
+
+The block diagram shows the signal paths.
+
+.. code-block:: text
+
+    VIN ─────┬──────────────────────────┬───────────────────────────┐
+             │                          │                           │
+      ┌──────┴──────┐   GATE   ┌────────┴────────┐  VOUT            │
+      │  error_amp  ├────┬────►│   pass_array    ├──────┬─────► VOUT pin
+      └──▲───────▲──┘    │     │ 500 pass units  │      │
+         │FB     │VREF   │     │ 2 replica units ├─┐    │
+      ┌──┴───────┴─┐     │     └─────────────────┘ │    │
+      │  divider   │◄────┼─────────────────────────┼────┘
+      └────────────┘     │               RDRAIN    │
+                         │     ┌───────────────────▼──────────────┐
+                         └─────┤ limit_sense: matching loop,      │
+                       clamp   │ reference mirror 4:94, CMP,      │
+                               │ comparator, clamp to GATE        │
+                               └──────────────▲───────────────────┘
+                                              │ IREF
+    VREF ──────────────────────┐   ┌──────────┴───────────┐
+                               └──►│ limit_buffer         ├──── REXT pin ── R_EXT ── VSS
+    IBIAS ──► bias ── 1 uA each ──►│ follower, 1 uA sink, │
+                                   │ 30 uA cap, P4:P5 2:1 │
+                                   └──────────────────────┘
+
+The next table lists the blocks. Each is one hand-written subcircuit under
+spice/. The pass array is drawn (section 8), and the others are simulated on
+their schematics with estimated wire loads in the top cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 56 30
+
+   * - Block
+     - Function
+     - Current at 5 V, tt
+   * - bias
+     - three 1 uA outputs mirrored from IBIAS
+     - 1 uA and its outputs
+   * - error_amp
+     - NMOS pair, PMOS second stage, Cc 51 pF with Rz 1.6 MOhm, sink boost,
+       output pull-down
+     - 7 uA tail, 12 uA second stage, about 3 uA recovery
+   * - divider
+     - 37 res_high_po units, 3.3 V to 1.25 V, end dummies
+     - 50 uA
+   * - pass_array
+     - 500 pass units and 2 replica units of W 8 um, L 1 um, 98 dummies
+     - none
+   * - limit_buffer
+     - REXT buffer, pin sink, follower current cap, cascoded 2 to 1 return
+       mirror, follower well diodes
+     - 21 uA pin, 10.5 uA return, 3 uA
+   * - limit_sense
+     - matching loop, reference mirror, comparator, clamp and its keeper
+     - 8 uA
+
+2 Ports
+===============================================================================
+
+The top cell (lulldolimit) has the following ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 22 58
+
+   * - Port
+     - Type
+     - Range
+     - Description
+   * - VIN
+     - supply
+     - 3.7 to 5.5 V
+     - input and pass-device source
+   * - VSS
+     - ground
+     - 0 V
+     - ground and substrate
+   * - VOUT
+     - output
+     - 3.3 V, 0 to 30 mA
+     - regulated output, 1 uF with 20 mOhm ESR to VSS (section 5.4)
+   * - REXT
+     - analog
+     - 1.25 V, 0 to 20 uA
+     - limit-setting resistor to VSS, open to 62.5 kOhm (section 5.1)
+   * - VREF
+     - input
+     - 1.25 V
+     - reference from the chip, drives gates only
+   * - IBIAS
+     - input
+     - 1 uA into the pin
+     - bias current from the chip, sunk by a diode-connected NMOS
+
+3 Electrical characteristics
+===============================================================================
+
+Every row below is simulated in ngspice with the kit's models, on Magic's
+extraction of the pass array (600 transistors with their wiring capacitance)
+and the schematics of the other blocks. The corners are tt (5.0 V, 27 C),
+ss_hot (3.7 V, 125 C), ss_cold (3.7 V, -40 C) and ff_cold (5.5 V, -40 C). A
+row with an ``at`` of VIN runs at 3.7 and 5.5 V at every corner, and
+mismatch rows use fixed-seed samples. The typical column is the tt corner,
+and the worst column is the value nearest the limit over the corners. The
+model rows compare the Python model (section 7) with the transistors. The
+table is generated from the run named in its first line.
+
+.. include:: characteristics.rst
+
+The corner crossings of the specification's ranges (skewed process, both
+temperatures with low and high passives, both supply ends) are run outside
+this table by `make crossings`, and doc/crossings.rst gives their worst
+figures, with every row met.
+
+3.1 Line step and recovery from dropout
+-------------------------------------------------------------------------------
+
+The specification holds neither to a limit, so they are shown and not
+judged. Both come from `make curves` (build/curves/line_step with VIN
+stepping between 3.7 and 5.5 V, and build/curves/dropout_recovery with VIN
+falling from 5.0 to 3.0 V and rising back, extracted array) at 30 mA into
+110 Ohm and 1 uF, with I_REXT 20 uA. The next table gives the figures. The
+overshoot after dropout, about 2% of VOUT, settles over about 200 us with
+the slow tail of the error amplifier's compensation, whose Rz of 1.6 MOhm
+and Cc of 51 pF have a time constant of 82 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - ss_hot
+     - ff_cold
+   * - VIN 3.7 to 5.5 V in 1 us, VOUT rise (mV)
+     - 3.7
+     - 7.4
+     - 2.2
+   * - VIN 5.5 to 3.7 V in 1 us, VOUT fall (mV)
+     - 3.6
+     - 6.7
+     - 2.2
+   * - VOUT with VIN at 3.0 V, in dropout (V)
+     - 2.89
+     - 2.86
+     - 2.91
+   * - Overshoot after VIN returns from 3.0 to 5.0 V in 10 us (mV)
+     - 69.0
+     - 69.6
+     - 67.9
+
+4 Typical curves
+===============================================================================
+
+The curves are drawn by `make curves` from its own runs under build/curves,
+one `signoff sim` call for each bench with no mismatch samples. Every run
+simulates the extracted pass array with the other blocks on their
+schematics, except the noise density, which is the model's estimate. Each
+picture names its corners and run folder under the plot.
+
+The limit follows 3000 x (I_REXT + 1 uA) at every corner and both ends of
+VIN. From 5 to 20 uA it lies 0.6 to 6.0% above the line, the most at
+ss_cold and 5.5 V.
+
+.. image:: limit_corners.png
+
+The REXT pin stays flat against I_REXT and rises with VIN, from 0.09 to
+1.17 mV at 3.7 V to 3.07 to 4.86 mV at 5.5 V over the four corners.
+
+.. image:: pin_corners.png
+
+The regulation loop crosses over at 6.0 kHz with 71.6 degrees of margin
+with no load, and at 507 kHz with 67.2 degrees at 30 mA (tt).
+
+.. image:: loop_regulation_tt.png
+
+The 1 to 30 mA step with 1 us edges pulls VOUT down by 14.7 mV, and the
+release to no load lifts it by 16.4 mV (tt).
+
+.. image:: load_step_tt.png
+
+At start-up into 110 Ohm and 1 uF the limit holds the supply current at
+63 mA while the capacitor charges, and VOUT reaches 97% of 3.3 V 188 us after
+the VIN ramp starts (tt).
+
+.. image:: startup_tt.png
+
+With the output shorted the supply current settles at 63.7 mA, after a peak
+of 193 mA in the first microseconds, before the limit loop has pulled the
+gate up. Into a shorted output at start-up the current rises to 64.1 mA at
+I_REXT 20 uA and 6.5 mA with the pin open (tt).
+
+.. image:: short_tt.png
+
+.. image:: short_start_tt.png
+
+A 30 mA load applied 1 ms after start-up, and again 300 us after its
+release, dips VOUT by 19.1 and 18.8 mV (tt).
+
+.. image:: load_burst_tt.png
+
+The supply rejection at 30 mA is 71 to 76 dB at 1 kHz and 64 to 69 dB at
+100 kHz at tt and ff_cold. At ss_hot, with VIN at 3.7 V and so 0.26 V above
+the dropout point at 125 C, it falls to 32 dB at 1 kHz and 28 dB at 100 kHz.
+The chip's reference and bias are ideal bench sources here, so their own
+supply rejection is not in the curve.
+
+.. image:: psrr_corners.png
+
+The line step and the recovery from dropout of section 3.1 are drawn below.
+
+.. image:: line_step_corners.png
+
+.. image:: dropout_recovery_corners.png
+
+The output noise density at 30 mA falls from 4.4 uV/rtHz at 10 Hz as
+flicker noise of the error amplifier's input pair (section 7.3).
+
+.. image:: noise_tt.png
+
+5 Application
+===============================================================================
+
+5.1 Choosing R_EXT
+-------------------------------------------------------------------------------
+
+R_EXT sets the limit through the pin current.
+
+.. code-block:: text
+
+    R_EXT = 1.25 V / (I_LIM / 3000 - 1 uA)
+
+The next table gives R_EXT for a few limits. Use a 1% resistor, which adds
+1% to the limit's 15% tolerance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - I_LIM
+     - I_REXT
+     - R_EXT
+   * - 18 mA
+     - 5 uA
+     - 250 kOhm
+   * - 33 mA
+     - 10 uA
+     - 125 kOhm
+   * - 48 mA
+     - 15 uA
+     - 83.3 kOhm
+   * - 63 mA
+     - 20 uA
+     - 62.5 kOhm
+
+The specified range is I_REXT 0 to 20 uA (R_EXT of 62.5 kOhm or more). The
+limit must lie above the largest load plus the charging current that the
+output capacitor needs at start-up, so for 30 mA loads an R_EXT of 83.3 kOhm
+or less is the usual choice.
+
+5.2 Open and shorted pin
+-------------------------------------------------------------------------------
+
+With the REXT pin open the 1 uA floor sink alone sets the limit, 3.4 to
+3.7 mA at the four corners (isc_open). A regulator with an open pin still
+starts into a light load. With the pin shorted to VSS, or R_EXT below about
+40 kOhm, the follower's current cap holds the limit at 86.5 to 101.7 mA over
+the corners and 30 mismatch samples (isc_pin_short), so a short on the board
+never leaves the output unlimited.
+
+5.3 REXT pin capacitance
+-------------------------------------------------------------------------------
+
+APPLICATION_PIN
+
+5.4 Output capacitor
+-------------------------------------------------------------------------------
+
+APPLICATION_OUTPUT
+
+5.5 Power-up
+-------------------------------------------------------------------------------
+
+POWER_UP
+
+6 Port from the article
+===============================================================================
+
+The article's regulator is a 0.5 um, 16 V CMOS design for 0.3 A. Four things
+changed on SKY130, and the next list gives each with its reason.
+
+1. The input range is 3.7 to 5.5 V, the range of the 5 V g5v0d10v5 devices.
+   Every headroom case was worked at 3.7 V and -40 C, where the REXT buffer
+   needs VREF plus the follower's VGS plus the mirror's saturation voltage,
+   about 2.7 V.
+2. The current scale is 30 mA with a limit of 3000 x (I_REXT + 1 uA), from
+   N = 250 (500 pass units to 2 replica units) and a reference gain of about
+   12 (the 2 to 1 return mirror times the 4 to 94 reference mirror). The gain
+   was re-centred to 11.75 from the replica bench, which finds the replica
+   2.0% below pass / 250 at VOUT 0 V, so N x G is 2937.5.
+3. The follower N6 sits in deep n-well with its body on its source, as in the
+   article, so its VGS has no body effect at 1.25 V. Its p-well and deep
+   n-well junctions are simulated as the kit's diodes.
+4. The sense ratio is kept by holding the replica's drain at VOUT with an
+   amplifier and an NMOS element into the comparator node, instead of the
+   article's PMOS cascode, whose floor would be 1.7 to 2.6 V here. The floor
+   is 0.80 V at tt and at most 0.965 V at any corner under mismatch
+   (matching_floor), and below it the replica error is budgeted in the model
+   (section 7).
+
+7 Model
+===============================================================================
+
+7.1 Limit from its parts
+-------------------------------------------------------------------------------
+
+model/limit.py writes the limit from its parts, each error term taken from a
+block testbench at the same corner.
+
+.. code-block:: text
+
+    I_LIM  = N / (1 + e_rep) x (G_REF x (1 + e_ref) x I_IREF + I_cmp)
+    I_IREF = G_RET x (1 + e_ret) x (V_pin / R_EXT + I_floor)
+
+N = 250, G_RET = 1/2 and G_REF = 94/4. The next table names the terms and
+the testbench that gives each. The testbenches are under model/decks/ and
+run through the corner's header and netlist that signoff gives the model
+bench (model/bench.py), with the extracted pass array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 50 34
+
+   * - Term
+     - Meaning
+     - Testbench
+   * - V_pin
+     - REXT pin voltage, VREF plus the buffer's offset
+     - buffer.sp (bias and limit_buffer)
+   * - I_floor
+     - pin sink current, the follower current less V_pin / R_EXT
+     - buffer.sp
+   * - e_ret
+     - return mirror ratio against 1/2
+     - buffer.sp
+   * - e_ref
+     - reference mirror ratio against 94/4
+     - comparator.sp (bias and limit_sense)
+   * - I_cmp
+     - replica current beyond the reference mirror's that trips the clamp,
+       the comparator's finite gain with its branch currents
+     - comparator.sp
+   * - e_rep
+     - replica current against pass / 250 at the drain voltage that the
+       matching floor leaves with VOUT at 0 V
+     - array.sp (extracted pass_array)
+
+The same command simulates the whole regulator's limit at I_REXT 15 uA
+(whole.sp) and prints isc_error_pct, the model against the transistors, for
+the row model_agreement. The next table gives every figure of the model at
+the four corners, from the run named in its first line.
+
+.. include:: model_corners.rst
+
+The model agrees with the transistors within 0.12% at every corner, against
+5% allowed. The largest term is the replica's 2.1% at the floor, which the
+re-centred N x G absorbs, and the comparator adds 0.7% of the replica
+current.
+
+7.2 Mismatch budget
+-------------------------------------------------------------------------------
+
+The kit's mismatch is in the threshold alone (sw_mm_vth0, 8.2 mV um for the
+5 V NMOS and 12 mV um for the PMOS, over the square root of W x L x mult),
+with no current-factor term. The budget steps each transistor's threshold
+in the buffer and comparator testbenches by 1 mV in turn, takes the change
+of the limit from the model's equation, multiplies it by that transistor's
+sigma, and adds the products in quadrature, within each matched group and
+then over the groups. Steps of the same transistor in both testbenches add
+before they are squared. The replica group is gm / I of the replica, from
+the array testbench's gate sweep, times the threshold sigma of two units
+against 500. The predicted sigma at tt is compared with the sigma over mean
+of 100 fixed-seed samples of the whole regulator on the extracted array
+(isc_15u_spread), and the goal model_sigma_ratio holds their ratio within
+0.75 to 1.25.
+
+An earlier form of the model bench took these sigmas from 100 fixed-seed
+mismatch samples of the same buffer and comparator testbenches at tt
+(2026-12-24, work tree, extracted array). It gave 0.568% for the return
+mirror and 0.707% for the reference mirror, against 0.537% and 0.775% from
+the steps, and 1.51 mV of pin offset against the steps' 1.48 mV. That form
+is not kept, because it took about four minutes at one corner.
+
+7.3 Output noise
+-------------------------------------------------------------------------------
+
+The noise figures are an estimate from simulation. model/noise.py runs an
+ngspice .noise analysis of the whole regulator (model/decks/noise.sp) at
+each corner, with VIN at the corner's supply, 30 mA into an ideal current
+sink, 1 uF with 20 mOhm, I_REXT 20 uA and the extracted pass array. The
+reference and IBIAS source impedances are noiseless in the deck, so the
+figures are the regulator's own noise, and the reference's own noise reaches
+VOUT multiplied by VOUT / VREF = 2.64. The run uses ngspice's Sparse solver,
+because this ngspice refuses .noise with KLU.
+
+The design review took the kit's res_high_po to be silent in .noise. In the
+kit's combined library that signoff uses it is not: its two internal
+resistors are plain ngspice resistors, and a res_high_po alone in a .noise
+run gives exactly 4kTR at all four corners. The model checks this at every
+run with the same header and adds a 4kT/R noise current beside each of the
+43 poly resistors only where the kit is silent, and fails where it is partly
+noisy. As a check of the divider, its own output noise from the run is
+compared with the hand sum sqrt(4kT x R_top || R_bot) x VOUT / VFB at
+10 Hz, and a run more than 10% off fails. The model table of section 7.1
+gives both.
+
+The error amplifier's input pair gives 82 to 86% of the integrated noise and
+its mirror load 10 to 13%, mostly flicker noise. The poly resistors, almost
+all of it the divider, give 0.5 to 0.7% of the density at 1 kHz and 14 to
+17% at 100 kHz.
+
+8 Layout
+===============================================================================
+
+The pass array is drawn by layout/pass_array.tcl, a Magic script that places
+the kit's pfet_g5v0d10v5 generator cell (W 8 um, L 1 um) from a map of 20 by
+30 sites. The 18 by 28 core holds the 500 pass units, the two replica units
+diagonally across the centre, so that their centroid is the pass device's,
+and two dummies on the other diagonal. One full ring of dummies surrounds
+the core, every dummy with all terminals on VIN, and one n-well under the
+whole array is tied to VIN by a tap ring and two tap columns. Every unit
+keeps the same orientation.
+
+Each row carries a VIN strap and a VOUT strap on metal2, VIN and VOUT
+alternate on metal3 stripes over the columns, and VOUT and VIN leave on a
+metal4 and a metal5 plate over the core. The widths follow the kit's tech
+LEF current densities, scaled from 90 C to 125 C by Black's equation (a
+factor of 0.28), so the 110 mA of a short crosses the metal5 plate at
+1.4 mA/um and the metal4 plate at 1.75 mA/um against 2.85 and 1.9 mA/um.
+The gate runs as a grid of metal2 lines between the rows, joined by metal3
+spines at both sides. RDRAIN leaves on its own metal3 track between the two
+centre columns.
+
+.. image:: pass_array_layout.png
+
+The drawn array is signed off alone by `signoff run signoff/pass_array.toml`:
+zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS
+match against spice/pass_array.spice, 600 extracted transistors with
+0.87 pF from GATE to VIN and 0.56 pF from GATE to VOUT, the replica ratio
+within 1e-7% of pass / 250 at four corners (replica_ratio, limit 0.5%), and
+an area of 17255 um2.
+
+9 Verification
+===============================================================================
+
+CI runs `bash .ci/run`, which installs the packages, runs the unit tests,
+draws the pass array and runs `signoff run` on both configurations. Three
+planted faults, each a patch under tests/faults/ applied to a copy, must be
+caught, and the next table lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - swapped_matching_inputs
+     - the matching amplifier's inputs exchanged, positive feedback
+     - rdrain_error (dropout)
+   * - return_mirror_one_to_one
+     - the return mirror's second P4 unit dropped, 1 to 1 for 2 to 1, which
+       moves the model's return mirror error to +100%
+     - return_mirror (return_mirror bench)
+   * - replica_drain_on_vout
+     - the layout's cut between RDRAIN and the VOUT strap left out
+     - LVS of the drawn array

@@ -16,8 +16,11 @@ The IP has no logic, no enable and no trim. Every block is hand-written SPICE
 for ngspice on the SKY130 kit under PDK_ROOT. The design is at transistor
 level. The pass array is drawn in Magic and every row is signed off on its
 extraction at the four sign-off corners, and at the crossings that the array
-bears on. The Python model is not built yet, and a slow supply ramp into a
-short is not yet limited (section 8).
+bears on. A Python model built from block testbenches gives the limit's
+error terms, its mismatch budget and the output noise. The datasheet,
+doc/datasheet.rst, gives the ports, the electrical characteristics, the
+typical curves, the application notes, the port from the article, the model
+and the layout.
 
 ## 1 Design
 
@@ -85,81 +88,11 @@ with IBIAS.
 | bias         | three 1 uA outputs mirrored from IBIAS | 1 uA and its outputs |
 | error_amp    | NMOS pair, PMOS second stage with a 12 uA sink, Cc 51 pF with Rz 1.6 MOhm, sink boost, output pull-down | 7 uA tail, 12 uA second stage, about 3 uA recovery |
 | divider      | 37 res_high_po units, 3.3 V to 1.25 V, end dummies | 50 uA |
-| pass_array   | 500 pass units and 2 replica units of W 8 um, L 1 um, 98 dummies, drawn (section 4) | none |
+| pass_array   | 500 pass units and 2 replica units of W 8 um, L 1 um, 98 dummies, drawn (datasheet section 8) | none |
 | limit_buffer | REXT buffer, pin sink, follower current cap from equal units, cascoded return mirror, follower well diodes | 21 uA pin, 10.5 uA return, 3 uA |
 | limit_sense  | matching OTA and element, reference mirror, comparator, clamp and its keeper | 8 uA |
 
-## 2 Ports
-
-The top cell (lulldolimit) has the following ports.
-
-| Port  | Type   | Range              | Description |
-|-------|--------|--------------------|-------------|
-| VIN   | supply | 3.7 to 5.5 V       | input and pass-device source |
-| VSS   | ground | 0 V                | ground |
-| VOUT  | output | 3.3 V, 0 to 30 mA  | regulated output, 1 uF with 20 mOhm ESR to VSS |
-| REXT  | analog | 1.25 V             | limit-setting resistor to VSS, open to 62.5 kOhm |
-| VREF  | input  | 1.25 V             | reference from the chip |
-| IBIAS | input  | 1 uA into the pin  | bias current from the chip |
-
-## 3 Port from the article
-
-The article's regulator is a 0.5 um, 16 V CMOS design for 0.3 A. Four things
-changed on SKY130.
-
-1. The input range is 3.7 to 5.5 V, the range of the 5 V g5v0d10v5 devices,
-   and every headroom case was worked at 3.7 V and -40 C.
-2. The current scale is 30 mA with a limit of 3000 x (I_REXT + 1 uA), from
-   N = 250 (500 pass units to 2 replica units) and a reference gain of about
-   12. The gain was re-centred to 11.75 from the replica bench, which finds
-   the replica 2.0% below pass / 250 at VOUT 0 V.
-3. The follower N6 sits in deep n-well with its body on its source, as in
-   the article, so its VGS has no body effect at 1.25 V.
-4. The replica's drain is held at VOUT by an amplifier and an NMOS element
-   instead of the article's PMOS cascode, whose floor would be 1.7 to 2.6 V.
-   The floor is 0.80 V at tt and at most 0.94 V at any corner.
-
-## 4 Layout
-
-The pass array is drawn by layout/pass_array.tcl, a Magic script that places
-the kit's pfet_g5v0d10v5 generator cell (W 8 um, L 1 um) from a map of 20 by
-30 sites. The 18 by 28 core holds the 500 pass units, the two replica units
-diagonally across the centre, so that their centroid is the pass device's,
-and two dummies on the other diagonal. One full ring of dummies surrounds
-the core, every dummy with all terminals on VIN, and one n-well under the
-whole array is tied to VIN by a tap ring and two tap columns. Every unit
-keeps the same orientation, source on the left.
-
-Each row carries a VIN strap and a VOUT strap on metal2, VIN and VOUT
-alternate on metal3 stripes over the columns, and VOUT and VIN leave on a
-metal4 and a metal5 plate over the core. The widths follow the kit's tech
-LEF current densities, scaled from 90 C to 125 C by Black's equation (a
-factor of 0.28), so the 110 mA of a short crosses the metal5 plate at
-1.4 mA/um and the metal4 plate at 1.75 mA/um against 2.85 and 1.9 mA/um.
-The gate runs as a grid of metal2 lines between the rows, taking both gate
-contacts of every unit, joined by metal3 spines at both sides. RDRAIN leaves
-on its own metal3 track between the two centre columns. `make layout` writes
-build/pass_array.gds and the picture below, which is made by
-layout/picture.py from that GDS.
-
-![Pass array, 87 by 197 um](doc/pass_array_layout.png)
-
-The next table gives the drawn array's own sign-off, from `signoff run
-signoff/pass_array.toml` (2026-12-24), which ends SIGNOFF PASS. The replica
-ratio is simulated on the extraction at the four corners of the array's
-locked file, with both drains at 0 V and 0.4 V under VIN and VSG 1.3 and
-2.0 V.
-
-| Check | Result |
-|-------|--------|
-| DRC, the kit's KLayout deck and Magic's full rules | 0 errors |
-| LVS, Magic against spice/pass_array.spice | match |
-| Extraction, capacitance only | 600 transistors, 0.87 pF GATE to VIN, 0.56 pF GATE to VOUT |
-| replica_ratio, replica x 250 over pass less one | within 1e-7 %, limit 0.5 % |
-| Area | 17255 um2 |
-| Layout fault, replica drains on the VOUT strap | caught by LVS |
-
-## 5 Results
+## 2 Results
 
 Every bench of signoff/lulldolimit.toml simulates the extracted pass array
 with the other blocks on their schematics, so the tt and corner columns
@@ -212,91 +145,9 @@ others, as the source column says. Mismatch rows use 30 fixed-seed samples
 The own rows come from the design review (doc/design_review.rst). Every loop
 is measured by Tian's double injection at a probe inside the IP, with the
 DC path closed, and benches/loopgain.py turns the two runs into a margin.
-A 10 ms supply ramp into a shorted output is not yet limited (section 8).
+A 10 ms supply ramp into a shorted output is not yet limited (section 4).
 
-## 6 Typical curves
-
-The curves below are drawn by `make curves` from its own runs under
-build/curves, one `signoff sim` call for each bench with no mismatch
-samples (2026-12-24, in the work tree). Every run simulates the extracted
-pass array with the other blocks on their schematics, and every picture
-names its corners and its run folder below the plot. The next table lists
-the pictures with their benches and corners.
-
-| Picture | Bench | Run folder | Corners | Conditions |
-|---------|-------|------------|---------|------------|
-| doc/limit_corners.png | limit | build/curves/limit | tt, ss_hot, ss_cold, ff_cold | VIN 3.7 and 5.5 V, VOUT held at 0 V |
-| doc/pin_corners.png | pin | build/curves/pin | tt, ss_hot, ss_cold, ff_cold | VIN 3.7, 4.6 and 5.5 V, no load |
-| doc/loop_regulation_tt.png | loop_regulation | build/curves/loop_regulation | tt | no load and 30 mA |
-| doc/load_step_tt.png | load_step | build/curves/load_step | tt | 1 to 30 mA and release to no load |
-| doc/startup_tt.png | function | build/curves/function | tt | VIN ramp of 100 us into 110 Ohm |
-| doc/short_tt.png | function | build/curves/function | tt | output short for 200 us and recovery |
-| doc/short_start_tt.png | short_start | build/curves/short_start | tt | VIN ramp of 100 us into a shorted output |
-| doc/load_burst_tt.png | load_burst | build/curves/load_burst | tt | 30 mA bursts after start-up and after a release |
-| doc/psrr_corners.png | psrr (doc/curves/psrr.sp) | build/curves/psrr | tt, ss_hot, ff_cold | 30 mA, each corner's own VIN |
-
-The limit follows 3000 x (I_REXT + 1 uA) at every corner and both ends of
-VIN. From 5 to 20 uA it lies 0.6 to 6.0% above the line, the most at
-ss_cold and 5.5 V, and 33.4 to 34.3 mA at 10 uA and 63.4 to 64.5 mA at
-20 uA against the specification's 15% band.
-
-![Short-circuit current against I_REXT at the four corners](doc/limit_corners.png)
-
-The REXT pin stays flat against I_REXT and rises with VIN, from 0.09 to
-1.17 mV at 3.7 V to 3.07 to 4.86 mV at 5.5 V over the four corners.
-
-![REXT pin error against I_REXT and VIN at the four corners](doc/pin_corners.png)
-
-The regulation loop crosses over at 6.0 kHz with 71.6 degrees of margin
-with no load, and at 507 kHz with 67.2 degrees at 30 mA. The loop gain is
-computed by benches/loopgain.py from the bench's two injection runs.
-
-![Regulation loop gain and phase at tt](doc/loop_regulation_tt.png)
-
-The 1 to 30 mA step with 1 us edges pulls VOUT down by 14.7 mV, and the
-release to no load lifts it by 16.4 mV, from which it settles in about
-400 us.
-
-![Load step at tt](doc/load_step_tt.png)
-
-At start-up the limit holds the supply current at 63 mA while the 1 uF
-charges, and VOUT reaches 97% of 3.3 V 188 us after the VIN ramp starts.
-
-![Start-up at tt](doc/startup_tt.png)
-
-With the output shorted the supply current settles at 63.7 mA, after a
-peak of 193 mA in the first microseconds, before the limit loop has pulled
-the gate up. Into a shorted output at start-up the current rises to
-64.1 mA at I_REXT 20 uA and 6.5 mA with the pin open, and settles at 63.7
-and 3.5 mA.
-
-![Output short and recovery at tt](doc/short_tt.png)
-
-![Start-up into a shorted output at tt](doc/short_start_tt.png)
-
-A 30 mA load applied 1 ms after start-up, and again 300 us after its
-release, dips VOUT by 19.1 and 18.8 mV.
-
-![30 mA bursts after start-up and after a release at tt](doc/load_burst_tt.png)
-
-The supply rejection comes from doc/curves/psrr.sp, a deck that only
-`make curves` runs and that no row of the specification judges. It puts an
-AC source in series with VIN at 30 mA, with I_REXT 20 uA and the 1 uF
-output capacitor, and reads VOUT against it with the kit's models. VREF
-and IBIAS come from ideal bench sources behind their source impedances,
-so the supply rejection of the chip's reference and bias is not in the
-curve. The rejection is 71 to 76 dB at 1 kHz and 64 to 69 dB at 100 kHz
-at tt and ff_cold, and 32 and 28 dB at ss_hot, with 3.7 V on VIN at
-125 C.
-
-![Supply rejection at 30 mA at tt, ss_hot and ff_cold](doc/psrr_corners.png)
-
-The output noise density is not drawn yet. It will come from the noise
-estimate of the model bench, which is not built (section 8), and
-`make curves CURVES=noise` will draw doc/noise_tt.png from the table
-noise_density.csv in that bench's run folder (NOISE_CSV in the Makefile).
-
-## 7 Use
+## 3 Use
 
 The project needs ngspice 45, Magic 8.3, the SKY130 kit (sky130A) under
 PDK_ROOT, Python 3 with numpy, scipy, pytest and matplotlib (and the klayout
@@ -306,7 +157,7 @@ SIGNOFF PASS from `signoff run` is signed off. Until the items in
 signoff/pending are done, the run ends in SIGNOFF OPEN.
 
 The main job simulates the whole regulator at typical and prints the key
-figures of the function, limit, quiescent and loop benches.
+figures of the function, limit, quiescent, loop and model benches.
 
     make typical
 
@@ -324,8 +175,8 @@ Outside CI, `make crossings` runs each block's shortest bench at the
 crossings of the specification's ranges, on the schematic and then with
 the extracted array, and rewrites doc/crossings.rst (about 20 minutes).
 `make curves` runs the benches of the typical curves and redraws them
-(section 6, 16 minutes on this machine), and `make layout` the layout and
-its picture.
+(datasheet section 4, about 20 minutes on this machine), and `make layout`
+redraws the layout and its picture.
 
     make crossings
     make curves
@@ -335,18 +186,6 @@ its picture.
 `make test`. Design failures met so far, with their causes and fixes, are in
 doc/failures.rst.
 
-## 8 Open items
+## 4 Open items
 
-The following parts are not built yet, and are listed in signoff/pending.
-
-1. The Python model of the limit error, its mismatch budget and output
-   noise, with its model bench (rows model_agreement and model_sigma).
-2. The second circuit fault, which must move a figure of the model. The
-   first circuit fault (swapped matching-amplifier inputs) is caught by
-   rdrain_error, and the layout fault (replica drains on the VOUT strap)
-   by LVS.
-3. An undervoltage lockout. While VIN ramps slowly (10 ms) into a shorted
-   output the supply current peaks at 114 to 152 mA, because below about
-   2.3 V the comparator cannot act while the error amplifier already pulls
-   the gate down. With a 100 us ramp and the pin open the peak is 10.5 mA
-   at ss_cold.
+OPEN_ITEMS

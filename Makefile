@@ -7,7 +7,7 @@ PYTHON  ?= python3
 PDK_ROOT ?= /opt/pdk
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: typical test unit layout signoff pending plots crossings clean
+.PHONY: typical test unit layout signoff pending plots crossings lockout clean
 
 # ----------------------------------------------------------------------------
 # Main job: the whole regulator at the typical corner
@@ -84,6 +84,14 @@ crossings: build/pass_array.gds
 	$(PYTHON) scripts/crossings.py $(EXTRACTED) --run $(EXTRACTED_OUT) --extracted $(CROSSINGS_OUT) || status=$$?; \
 	$(PYTHON) doc/crossings_tables.py doc/crossings.rst $(CROSSINGS) $(CROSSINGS_OUT) $(EXTRACTED) $(EXTRACTED_OUT) || exit 1; \
 	exit $$status
+
+# ----------------------------------------------------------------------------
+# Lockout runs, outside CI
+# ----------------------------------------------------------------------------
+
+# The record is written even when a row is missed, and the target then fails.
+lockout:
+	$(PYTHON) scripts/lockout.py build/lockout.toml build/signoff/lockout doc/lockout.rst
 
 clean:
 	rm -rf build

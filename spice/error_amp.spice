@@ -1,7 +1,7 @@
 * ============================================================================
 * error_amp.spice : Miller two-stage error amplifier
 * ============================================================================
-.subckt error_amp VIN VSS VREF FB GATE IB VOUT GSENSE
+.subckt error_amp VIN VSS VREF FB GATE IB VOUT GSENSE LOCK
 
 * bias diode, 1 uA from the bias block
 XND   IB   IB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=4  l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58
@@ -66,4 +66,11 @@ XPSD  S    S    VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=2   l=1 ad=0.58  as=0.58
 XPSM  DP   S    VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=80  l=1 ad=23.2  as=23.2  pd=160.58 ps=160.58
 XNPD  DP   DP   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2   l=1 ad=0.58  as=0.58  pd=4.58   ps=4.58
 XNPO  VOUT DP   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=1 ad=58    as=58    pd=400.58 ps=400.58
+
+* lockout
+* XNL shorts the bias diode while LOCK is high, so the tail, the gate sink
+* XNS, the boost chain (PB, Y and XNBM) and the pull-down are all off and
+* the clamp holds the gate at VIN against nothing. LOCK needs no bias, and
+* XNL wins over the bias block from about 1 V of VIN.
+XNL   IB   LOCK VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2   l=1 ad=0.58  as=0.58  pd=4.58   ps=4.58
 .ends error_amp

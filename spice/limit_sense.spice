@@ -1,7 +1,7 @@
 * ============================================================================
 * limit_sense.spice : replica matching, current comparator and clamp
 * ============================================================================
-.subckt limit_sense VIN VSS VOUT RDRAIN IREF GATE IB
+.subckt limit_sense VIN VSS VOUT RDRAIN IREF GATE IB LOCK LOCKB
 
 * bias
 XND   IB   IB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=4  l=4  ad=1.16 as=1.16 pd=8.58  ps=8.58
@@ -86,4 +86,29 @@ XPK   CLG  KG   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=2  l=1  ad=0.58 as=0.58 
 
 * clamp, VIN to GATE
 XPCL  GATE CLG  VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1  ad=5.8  as=5.8  pd=40.58 ps=40.58
+
+* ----------------------------------------------------------------------------
+* Lockout
+* ----------------------------------------------------------------------------
+
+* clamp held on while locked
+* XNLC sinks 4 to 24 uA with LOCK at VIN. With the start keeper on, CLG sits
+* one diode below VIN and the clamp carries ten times that.
+XNLC  CLG  LOCK VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1  l=20 ad=0.29 as=0.29 pd=2.58  ps=2.58
+
+* keeper off while locked, because XPK would hold the clamp off
+XPKL  KG   LOCKB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1  l=1  ad=0.29 as=0.29 pd=2.58  ps=2.58
+
+* start keeper
+* After a release the gate must leave VIN with the clamp gate near its
+* operating point, and 25 nA would take hundreds of microseconds to move XCM.
+* While the pass carries under about 250 uA (XPGD, a thousandth of the pass,
+* against 0.25 uA), a diode of a tenth of the clamp feeds CLG, so the gate
+* falls at about 0.3 V/us with the clamp at ten times the diode current. It
+* never holds the clamp off, so at the hand-over the limit loop starts from
+* its operating point and the current rises to the limit from below.
+XPGD  SG   GATE VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=4  l=1  ad=1.16 as=1.16 pd=8.58  ps=8.58
+XNGD  SG   IB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1  l=4  ad=0.29 as=0.29 pd=2.58  ps=2.58
+XPKD  KD   KD   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=2  l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58
+XPKS  CLG  SG   KD   VIN sky130_fd_pr__pfet_g5v0d10v5 w=2  l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58
 .ends limit_sense

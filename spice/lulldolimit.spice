@@ -4,12 +4,13 @@
 .subckt lulldolimit VIN VSS VOUT REXT VREF IBIAS
 
 * blocks
-XBIAS VINA VSS IBIAS IB_EA IB_LB IB_LS bias
-XEA   VINA VSS VREF FBA GEA IB_EA VOUT GATE error_amp
+XBIAS VINA VSS IBIAS IB_EA IB_LB IB_LS IB_UV bias
+XEA   VINA VSS VREF FBA GEA IB_EA VOUT GATE LOCK error_amp
 XDIV  VOUT FB VSS divider
 XPASS VINP GATE VOUTP RDP pass_array
 XLB   VINA VSS VREF REXT IB_LB IRB limit_buffer
-XLS   VINA VSS VOUTP RDRAIN IREF GLS IB_LS limit_sense
+XLS   VINA VSS VOUTP RDRAIN IREF GLS IB_LS LOCK LOCKB limit_sense
+XUV   VINA VSS VREF IB_UV LOCK LOCKB uvlo
 
 * loop probes, 0 V and 0 A in operation
 * the loop benches set their AC values to inject on the driver side

@@ -9,7 +9,7 @@ RREF  vrefs vref 10k
 IBS   0 ibias {ibias}
 RIBS  ibias 0 100Meg
 
-XBIAS vina 0 ibias ibea iblb ibls bias
+XBIAS vina 0 ibias ibea iblb ibls ibuv bias
 XLB   vina 0 vref rext iblb irb limit_buffer
 RVINA vin vina 2
 REXT  rext 0 {vref/15u}
@@ -20,6 +20,7 @@ REXT  rext 0 {vref/15u}
 VIREF irb  0 0.9
 VIBEA ibea 0 0.9
 VIBLS ibls 0 0.9
+VIBUV ibuv 0 0.9
 
 .control
 op

@@ -8,11 +8,15 @@ VIN   vin  0 {vdd}
 IBS   0 ibias {ibias}
 RIBS  ibias 0 100Meg
 
-XBIAS vina 0 ibias ibea iblb ibls bias
-XLS   vina 0 vout rdrain iref gate ibls limit_sense
+XBIAS vina 0 ibias ibea iblb ibls ibuv bias
+XLS   vina 0 vout rdrain iref gate ibls lock vina limit_sense
 RVINA vin vina 2
 VIBEA ibea 0 0.9
 VIBLB iblb 0 0.9
+VIBUV ibuv 0 0.9
+
+* lockout released
+VLOCK lock 0 0
 
 * output shorted, reference current from the buffer bench
 VOUT  vout 0 0

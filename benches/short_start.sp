@@ -51,8 +51,8 @@ foreach ua 20 0
   end
 
   * 10 ms ramp
-  * The step is bounded at 2 us, a hundredth of the clamp's 5 mV/us slew
-  * over the gate's 1 V, and the run ends 300 us after the ramp.
+  * The step is bounded at 2 us, where the clamp's 5 mV/us moves the gate by
+  * 10 mV a step. With 5 us the peaks moved by up to 0.4 mA.
   alterparam tramp = 10m
   reset
   alter rext = $&rv

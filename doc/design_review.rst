@@ -356,20 +356,23 @@ the result on the final schematic.
        (5.8 mA before the change), above the 8 mA top of isc_open. The gate
        sink pulls the gate down at VIN 1.4 to 2.0 V, before the limit path
        has supply.
-     - Not fixed. The same cause as RW3, whose fix is an undervoltage
-       lockout (listed in signoff/pending).
-     - short_start: 10.5 mA at ss_cold with the boost mirror corrected.
+     - The undervoltage lockout of section 6, which keeps the gate sink off
+       and the clamp on until VIN passes 3.30 V.
+     - short_start, own row startup_short_open (at most 8 mA, both ramps,
+       pin open). Extracted, 100 us ramp: 4.13 (tt), 3.61 (ss_hot), 4.32
+       (ss_cold) and 4.69 mA (ff_cold).
    * - RW3
      - medium
      - Not caused by the change. A 10 ms VIN ramp into a short peaks at
        113.6 (tt), 151.8 (ss_cold) and 144.3 mA (ff_cold) at I_REXT 20 uA,
        and 76 to 110 mA with the pin open, because at VIN 2.0 to 2.3 V the
        comparator cannot act while the gate is at 0 V.
-     - Not built yet. Hold the gate at VIN until VIN exceeds the limit
-       path's minimum supply (an undervoltage lockout), which is an
-       architecture change and needs its own review. Listed in
-       signoff/pending.
-     - short_start with a 10 ms ramp, when the lockout is built.
+     - The undervoltage lockout, reviewed in section 6 and built in the
+       reviewed form (UV1 to UV8).
+     - short_start with a 10 ms ramp (own rows startup_short and
+       startup_short_open). Extracted, 20 uA: 64.2 (tt), 63.9 (ss_hot),
+       65.1 (ss_cold) and 64.9 mA (ff_cold). Pin open: 3.99, 3.60, 4.27 and
+       4.45 mA.
    * - RW4
      - medium
      - Peak supply current in a short from no load rose from 64 to 106 mA
@@ -433,13 +436,14 @@ the fix and the run that must show each one gone.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 8 34 26 26
+   :widths: 6 8 28 22 18 26
 
    * - Name
      - Severity
      - Failing case
      - Fix
      - Run
+     - Built and result
    * - UV1
      - high
      - A reference that comes up late releases the lockout early. The
@@ -449,6 +453,13 @@ the fix and the run that must show each one gone.
      - A locked state that needs no bias, and a datasheet condition of
        VREF at least 0.42 x VIN with IBIAS present above about 1.1 V.
      - short_start with a 10 ms ramp, VREF lagging, and IBIAS late.
+     - Built. LOCK is pulled up with no bias, and the release stack needs
+       the comparator's bias (XNQ) and VREF (XNV). VREF at 0.3 x VIN:
+       release at VIN 2.15 to 3.22 V (VREF 0.64 to 0.96 V), peaks 63.7 to
+       64.3 mA at 20 uA and 3.57 to 4.55 mA open. IBIAS only from 3.2 V:
+       locked until then, release at 3.21 (ss_cold, as the bias arrived) to
+       3.29 V, peaks at most 64.5 and 4.52 mA (doc/lockout.rst, schematic).
+       VREF absent for good was not run.
    * - UV2
      - high
      - At release the limit integrator sits on its clamp-off rail while
@@ -459,6 +470,12 @@ the fix and the run that must show each one gone.
        to the limit from below.
      - short_start with 10 ms and 100 us ramps, pin open, at 20 uA and
        shorted, every corner.
+     - Built. LOCK pulls the clamp gate low through XNLC and shorts the
+       error amplifier's bias diode (XNL). A start keeper brings the clamp
+       to its operating point after the release. 10 ms and 100 us ramps
+       as in RW2 and RW3 (short_start, extracted). With the pin shorted
+       the peak is 92.5 to 99.0 mA, within the 80 to 110 mA of
+       isc_pin_short (lockout_pin, schematic).
    * - UV3
      - medium
      - A W 4 pull-up against the error amplifier's sink wins only above
@@ -466,6 +483,9 @@ the fix and the run that must show each one gone.
        into a short.
      - The sink switched off by default while locked.
      - VIN swept from 0 to 3.7 V into a short, pin open, every corner.
+     - Built as the fix says. Supply current while locked at most
+       0.028 mA, release at 3.28 to 3.30 V, peak at most 4.48 mA over the
+       sweep (lockout_up, schematic, every corner).
    * - UV4
      - medium
      - With 0.2 V of hysteresis a source impedance of 2 to 3 Ohm makes
@@ -474,6 +494,10 @@ the fix and the run that must show each one gone.
        impedance.
      - short_start with a 10 ms ramp through 1 Ohm and through the stated
        source impedance.
+     - Hysteresis 0.54 V, largest source impedance stated as 3 Ohm. One
+       release edge and no relock through 1 and 3 Ohm at every corner,
+       VIN at least 3.14 V after the release at 3 Ohm (lockout_source,
+       schematic).
    * - UV5
      - medium
      - The 2.3 V at which the limit path starts to act is a hand figure,
@@ -482,18 +506,29 @@ the fix and the run that must show each one gone.
      - A swept measurement of the lowest VIN at which the short current
        stays at its 3.7 V value, below the falling threshold.
      - VIN swept from 3.7 down to 2.0 V into a short, every corner.
+     - Short current at most 0.77% above its 3.7 V value over the sweep.
+       With the pin open it holds down to the lock at 2.75 to 2.76 V. At
+       20 uA it falls 5% below its 3.7 V value at 2.88 to 2.98 V, above
+       the lock, so a starved limit path lowers the limit and never
+       removes it (lockout_down, schematic).
    * - UV6
      - low
      - A brown-out below the falling threshold now turns the output off
        and restarts it through the limit.
      - Stated in the datasheet.
      - A brown-out case at 30 mA.
+     - Stated in README.md, section 2. At 30 mA the lockout locks once
+       VIN has reached 2.5 V, because the 0.4 pF on LOCK holds it down
+       while VIN falls at 0.25 V/us. It restarts 119 to 208 us after VIN
+       returns, peak 55 to 64 mA (lockout_brownout, schematic).
    * - UV7
      - low
      - The divider and comparator add 8 to 9 uA, which leaves 9 uA of
        margin to the quiescent limit under mismatch.
      - A divider of 2 MOhm.
      - quiescent at tt.
+     - Divider of 42 units, 2.0 MOhm. Quiescent 128.7 uA at tt, up from
+       123.2 uA (quiescent, extracted).
    * - UV8
      - low
      - VREF drives a third gate. A bench that starts from an operating
@@ -501,7 +536,20 @@ the fix and the run that must show each one gone.
      - Port table updated, and no bench starts from .op in the band.
      - quiescent and short_start.
 
+     - Port table updated. No bench starts from an operating point inside
+       2.7 to 3.4 V, and the uvlo bench ramps from 0 V.
 The reviewer found the thresholds well placed (a ratio of one resistor type
 against VREF), the dropout run clear of the falling threshold, and no loop
 loaded by the lockout. Its verdict was to build the lockout through the
 existing clamp (UV2) rather than as a separate pull-up.
+
+The lockout was built in that form (spice/uvlo.spice). A divider of 23, 14
+and 5 units compares VIN with VREF in an NMOS pair with a 1 uA tail, and
+XNH shorts the bottom 5 units while locked, which gives 3.30 V rising and
+2.76 V falling. The uvlo bench gives 3.283 to 3.296 V and 2.749 to 2.758 V
+at the four corners, and 3.265 to 3.318 V and 2.733 to 2.774 V over 30
+samples at each (schematic, the bench holds no pass array). Start-up into
+110 Ohm and 1 uF went from 187.9 to 214.8 us at tt and from 239.0 to
+291.7 us at ss_hot (function, extracted), because the gate now leaves VIN
+after the release at about 3.3 V. The held case of a line step from 3.7 to
+5.5 V in 1 us was not run again after the 0.4 pF on LOCK was added.

@@ -296,14 +296,50 @@ least 62.9 degrees at the four corners.
 6.7 Start-up limit with a slow supply ramp
 ------------------------------------------
 
-A 10 ms VIN ramp into a shorted output peaks at 114 to 152 mA at I_REXT
-20 uA, and with the pin open a 100 us ramp peaks at 10.5 mA at ss_cold
-against the 8 mA top of isc_open. Below about 2.3 V the comparator cannot
-act while the error amplifier already pulls the gate down, and the doubled
-gate sink of 6.6 makes the short ramp worse (5.8 mA before). This is not
-fixed. An undervoltage lockout that holds the gate at VIN until the limit
-path has supply is the proposed fix, and it stays in signoff/pending until
-it is built and reviewed.
+A 10 ms VIN ramp into a shorted output peaked at 113.6 mA (tt), 151.8 mA
+(ss_cold) and 144.3 mA (ff_cold) at I_REXT 20 uA, and at 76 to 110 mA with
+the pin open, and with the pin open a 100 us ramp peaked at 10.5 mA at
+ss_cold against the 8 mA top of isc_open (schematic, review findings RW2
+and RW3). Between VIN 2.0 and 2.3 V the error amplifier already pulled the
+pass gate to its lower rail, because the output was low and FB below VREF,
+while the REXT buffer, the matching loop and the comparator had too little
+supply to act. The doubled gate sink of 6.6 made the short ramp worse.
+
+The fix is the undervoltage lockout (spice/uvlo.spice). Until VIN passes
+3.30 V it shorts the error amplifier's bias diode, which turns off the gate
+sink and its boost, and holds the limit clamp on, so the pass gate sits at
+VIN. At the release the clamp is near its operating point and the pass
+current rises to the limit from below. The 10 ms ramp now peaks at 64.2 mA
+at tt and at most 65.1 mA over the corners at 20 uA, and at 3.6 to 4.5 mA
+with the pin open (short_start, extracted). The own rows startup_short and
+startup_short_open hold both ramps to 80 and 8 mA.
+
+6.8 Lock output lagged a fast VIN ramp
+--------------------------------------
+
+The first lockout pulled LOCK up with only the stack of four long PMOS
+devices. On the 100 us ramp of short_start at ff_cold, LOCK stayed below
+0.5 V until VIN reached 1.3 V, because the stack carries nanoamps there,
+and for a few microseconds the bias block reached the gate sink (the error
+amplifier's bias node rose to 0.75 V). The current stayed at 11 uA at that
+corner, but the lock was not held. A 0.4 pF MIM capacitor from VIN to LOCK
+now keeps LOCK near 0.85 x VIN on fast ramps, and the bias node stays at
+0 V until the release (short_start, schematic, ff_cold).
+
+6.9 Lockout comparator released below 1 V of VIN
+------------------------------------------------
+
+The first comparator took its output from the DIV side of the pair into a
+PMOS second stage. Below about 0.9 V of VIN its mirror could not conduct,
+so that node sat low and the second stage drove RUN to VIN, and at ss_hot
+the first bias current then opened the release stack. LOCK fell to 0.01 V
+between VIN 0.6 and 0.9 V on the sweep from 0 V (lockout_up, schematic),
+which the runs read as a release at 0.39 V. Nothing could conduct at that
+supply and the locked current stayed under 0.2 uA, but the lock was not
+held. The output now comes from the VREF side of the pair and drives XNR
+directly, so a mirror without headroom leaves RUN at the tail, and the
+second stage is gone. LOCK now follows VIN from 0.9 V at every corner, and
+the lockout releases at 3.28 to 3.30 V on the sweep.
 
 7 Benches
 ===============================================================================

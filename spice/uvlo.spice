@@ -3,6 +3,11 @@
 * ============================================================================
 .subckt uvlo VIN VSS VREF IB LOCK LOCKB
 
+* Power-up. The release comes at VIN = 2.64 x VREF while VREF is at least
+* 0.38 x VIN. A later reference, down to 0.3 x VIN, holds the lock until
+* VREF reaches the threshold of XNV. IBIAS may come at any point, and the
+* block stays locked without it.
+
 * ----------------------------------------------------------------------------
 * VIN divider
 * ----------------------------------------------------------------------------
@@ -60,8 +65,6 @@ XD1  VSS  VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=52
 XD2  VSS  VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=52
 
 * hysteresis switch, on while locked
-* about 2 kOhm against the 670 kOhm below DIV, so the rising threshold moves
-* by 0.3% at most
 XNH   DB   LOCK VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * ----------------------------------------------------------------------------
@@ -73,17 +76,16 @@ XND   IB   IB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=4    l=4  ad=1.16  as=1.
 XNT   TAIL IB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=4    l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * input pair, 20 um2 each for about 1.5 mV of offset (1 sigma)
-XNA   CX   DIV  TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=10   l=2  ad=2.9   as=2.9   pd=20.58 ps=20.58
-XNB   DR   VREF TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=10   l=2  ad=2.9   as=2.9   pd=20.58 ps=20.58
+XNA   DA   DIV  TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=10   l=2  ad=2.9   as=2.9   pd=20.58 ps=20.58
+XNB   RUN  VREF TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=10   l=2  ad=2.9   as=2.9   pd=20.58 ps=20.58
 
-* mirror load, diode on the VREF side
-* CX falls to the tail once DIV is above VREF, and sits near VIN below it
-XPR   DR   DR   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=4    l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
-XPX   CX   DR   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=4    l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
-
-* second stage, 0.5 uA, RUN high once VIN is above the threshold
-XPO   RUN  CX   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=2    l=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
-XNO   RUN  IB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=4  ad=0.58  as=0.58  pd=4.58  ps=4.58
+* mirror load, diode on the DIV side
+* RUN rises toward VIN once DIV is above VREF. Below that, and whenever the
+* mirror has too little VIN to conduct, XNB holds RUN at the tail, about
+* 0.3 V, where XNR is off. An output on the other side floated high below
+* 0.9 V of VIN at 125 C and let the stack release.
+XPR   DA   DA   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=4    l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XPX   RUN  DA   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=4    l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * ----------------------------------------------------------------------------
 * Lock output
@@ -106,9 +108,9 @@ XCL   LOCK VIN  sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * release stack
 * LOCK falls only while the comparator has its bias (XNQ, up to 4 uA) and
-* VREF is up (XNV). With VREF below about 0.8 to 1.0 V, XNV carries less
-* than the pull-up, so a late reference holds the lock even though DIV is
-* then above it.
+* VREF is up (XNV). With VREF below about 0.64 V (ss_hot) to 0.96 V
+* (ss_cold), XNV carries less than the pull-up, so a late reference holds
+* the lock even though DIV is then above it.
 XNR   LOCK RUN  SR   VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
 XNV   SR   VREF SQ   VSS sky130_fd_pr__nfet_g5v0d10v5 w=4    l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
 XNQ   SQ   IB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=16   l=4  ad=4.64  as=4.64  pd=32.58 ps=32.58

@@ -16,8 +16,7 @@ The IP has no logic, no enable and no trim. Every block is hand-written SPICE
 for ngspice on the SKY130 kit under PDK_ROOT. The design is at transistor
 level. The pass array is drawn in Magic and every row is signed off on its
 extraction at the four sign-off corners, and at the crossings that the array
-bears on. The Python model is not built yet, and a slow supply ramp into a
-short is not yet limited (section 7).
+bears on. The Python model is not built yet (section 7).
 
 ## 1 Design
 
@@ -47,6 +46,20 @@ carries under about 250 uA and VOUT is up, because the clamp's Miller
 capacitor would otherwise drag the clamp on when the gate falls from VIN. A
 sink boost of about 6 uA pulls the gate down while the second stage is off.
 
+An undervoltage lockout keeps the pass device off until the limit path has
+supply. A res_high_po divider of 2.0 MOhm compares VIN with VREF, and the
+lockout releases at 3.30 V and locks again at 2.76 V by design (3.28 to
+3.30 V and 2.75 to 2.76 V over the corners). While locked, LOCK
+shorts the error amplifier's bias diode, which turns off the gate sink, its
+boost and the pull-down, and pulls the clamp gate low, so the clamp holds the
+pass gate at VIN. LOCK is pulled up to VIN by a stack of PMOS devices with
+their gates on VSS and by 0.4 pF from VIN, so the locked state needs no bias.
+Only the comparator pulls it down, and only while its bias is present and
+VREF is above about 0.64 to 0.96 V. After the release a start keeper, a diode of a
+tenth of the clamp, feeds the clamp gate while the pass carries under about
+250 uA. The gate then leaves VIN at about 0.3 V/us and the limit loop takes
+over at its operating point, so the current rises to the limit from below.
+
 The block diagram below shows the signal paths.
 
 ```
@@ -68,26 +81,31 @@ The block diagram below shows the signal paths.
  VREF ──────────────────────┐   ┌──────────┴───────────┐
                             └──►│ limit_buffer         ├──── REXT pin ── R_EXT ── VSS
  IBIAS ──► bias ── 1 uA each ──►│ follower, 1 uA sink, │
-                                │ 30 uA cap, P4:P5 2:1 │
-                                └──────────────────────┘
+                     │          │ 30 uA cap, P4:P5 2:1 │
+                     │          └──────────────────────┘
+ VREF, VIN ──────────┴──►┌──────────────────────┐  LOCK: gate sink off in
+                         │ uvlo: VIN divider,   ├──────► error_amp, clamp held
+                         │ comparator, pull-up  │        on in limit_sense
+                         └──────────────────────┘
 ```
 
 The next table lists the blocks, one subcircuit each under spice/, with the
 top cell spice/lulldolimit.spice holding the estimated wire loads outside
 the drawn array (0.2 pF on GATE and 50 fF on RDRAIN for the runs to their
 blocks, and 0.15 Ohm in each strap, which a capacitance-only extraction
-leaves out). The quiescent bench measures 72 uA
-for all blocks together at tt and 50.2 uA in the pass path, 123.2 uA in all
-with IBIAS.
+leaves out). The quiescent bench measures 77.0 uA for all blocks together at
+tt and 50.7 uA in the pass path, 128.7 uA in all with IBIAS (extracted
+array, run uvlo_tt_x of section 5).
 
 | Block        | Function | Current |
 |--------------|----------|---------|
-| bias         | three 1 uA outputs mirrored from IBIAS | 1 uA and its outputs |
+| bias         | four 1 uA outputs mirrored from IBIAS | 1 uA and its outputs |
 | error_amp    | NMOS pair, PMOS second stage with a 12 uA sink, Cc 51 pF with Rz 1.6 MOhm, sink boost, output pull-down | 7 uA tail, 12 uA second stage, about 3 uA recovery |
 | divider      | 37 res_high_po units, 3.3 V to 1.25 V, end dummies | 50 uA |
 | pass_array   | 500 pass units and 2 replica units of W 8 um, L 1 um, 98 dummies, drawn (section 4) | none |
 | limit_buffer | REXT buffer, pin sink, follower current cap from equal units, cascoded return mirror, follower well diodes | 21 uA pin, 10.5 uA return, 3 uA |
-| limit_sense  | matching OTA and element, reference mirror, comparator, clamp and its keeper | 8 uA |
+| limit_sense  | matching OTA and element, reference mirror, comparator, clamp, its keeper and start keeper, lock pull-down | 8 uA |
+| uvlo         | 42 res_high_po units of VIN against VREF, comparator with hysteresis switch, LOCK pull-up and release stack | 2.5 uA divider, 1.5 uA comparator, 1.1 uA pull-up at 5 V |
 
 ## 2 Ports
 
@@ -99,8 +117,19 @@ The top cell (lulldolimit) has the following ports.
 | VSS   | ground | 0 V                | ground |
 | VOUT  | output | 3.3 V, 0 to 30 mA  | regulated output, 1 uF with 20 mOhm ESR to VSS |
 | REXT  | analog | 1.25 V             | limit-setting resistor to VSS, open to 62.5 kOhm |
-| VREF  | input  | 1.25 V             | reference from the chip |
+| VREF  | input  | 1.25 V             | reference from the chip, to the error amplifier, the REXT buffer and the lockout |
 | IBIAS | input  | 1 uA into the pin  | bias current from the chip |
+
+VREF drives four gates and no resistor, so the chip's reference sees no load.
+At power-up the lockout releases at VIN = 2.64 x VREF as long as VREF is at
+least 0.38 x VIN, which gives 3.30 V. A reference that comes up later is
+allowed down to 0.3 x VIN, which was run at every corner (doc/lockout.rst).
+The release then waits until VREF is about 0.64 to 0.96 V, at VIN 2.15 to
+3.22 V, and the supply current stays within the limit. IBIAS may come at any
+point, and the lockout stays locked without it. Below the falling threshold
+the output turns off, and it restarts through the limit when VIN returns.
+The source impedance of VIN must be at most 3 Ohm, so that the limit current
+at the release cannot pull VIN back through the 0.54 V of hysteresis.
 
 ## 3 Port from the article
 
@@ -176,11 +205,22 @@ limit and limit_pin at their worst crossings) and the schematic for the
 others, as the source column says. Mismatch rows use 30 fixed-seed samples
 (100 for the spread), at tt unless the row lists its corners.
 
+The undervoltage lockout changed the circuit after that run. Every bench was
+then run again at tt with `signoff sim --samples 0` on the extraction (run
+folder build/uvlo_tt_x), and function, short_start, quiescent, load_burst
+and uvlo at ss_hot, ss_cold and ff_cold (build/uvlo_c_x). The tt column and
+the worst corner of those five benches come from these runs, and every row
+among them is met. The uvlo bench holds only the bias block and the
+lockout, so its rows are on the schematic, and its 30 samples at each
+corner come from `signoff sim signoff/lulldolimit.toml uvlo --samples 30`.
+The other corner columns, the mismatch rows of the other benches and the
+crossing column are from the earlier record and were not run again.
+
 | Row | Bench | Limit | tt | Worst corner | Worst crossing | Source of crossing |
 |-----|-------|-------|----|--------------|----------------|--------------------|
-| regulation_tt, output error at 30 mA | function | within 2% | 0.105 to 0.114% | | | |
-| regulation | function | within 3% | 0.105 to 0.114% | 0.140% (ss_hot) | | |
-| startup | function | at most 500 us | 187.9 us | 239.0 us (ss_hot) | | |
+| regulation_tt, output error at 30 mA | function | within 2% | 0.105 to 0.118% | | | |
+| regulation | function | within 3% | 0.105 to 0.118% | 0.162% (ss_hot) | | |
+| startup | function | at most 500 us | 214.8 us | 291.7 us (ss_hot) | | |
 | isc_10u | limit | 28.05 to 37.95 mA | 33.5 to 33.8 mA | 34.3 mA (ss_cold, 5.5 V) | 33.1 to 34.3 mA | extracted |
 | isc_20u | limit | 53.55 to 72.45 mA | 63.6 to 63.8 mA | 64.5 mA (ss_cold, 5.5 V) | 63.0 to 64.5 mA | extracted |
 | isc_open | limit | 1.5 to 8 mA | 3.4 to 3.5 mA | 3.40 to 3.71 mA | 3.27 to 3.75 mA | extracted |
@@ -191,9 +231,9 @@ others, as the source column says. Mismatch rows use 30 fixed-seed samples
 | pin_error | pin | within 15 mV | 0.43 to 4.02 mV | 4.86 mV (ss_hot, 5.5 V) | 5.35 mV | schematic |
 | pin_error_mismatch | pin | within 15 mV | -2.33 to 6.37 mV | | | |
 | dropout | dropout | at most 300 mV | 112 mV (not judged) | 144.7 mV (ss_hot, judged there) | 145.3 mV | extracted |
-| quiescent | quiescent | at most 150 uA | 123.2 uA | judged at tt | 132.7 uA | schematic |
+| quiescent | quiescent | at most 150 uA | 128.7 uA | judged at tt | 132.7 uA (before the lockout) | schematic |
 | pm_regulation | loop_regulation | at least 45 deg | 67.2 to 85.7 deg | 63.7 deg (ss_cold) | 56.8 deg | extracted |
-| pm_limit | loop_limit | at least 45 deg | 80.2 to 90.8 deg | 76.6 deg (ff_cold) | 75.1 deg | schematic |
+| pm_limit | loop_limit | at least 45 deg | 80.2 to 90.7 deg | 76.6 deg (ff_cold) | 75.1 deg | schematic |
 | pm_buffer | loop_buffer | at least 45 deg | 63.0 to 85.7 deg | 59.6 deg (ff_cold) | 61.1 deg | schematic |
 | pm_replica | loop_replica | at least 45 deg | 91.9 to 113.3 deg | 89.9 deg (ss_hot) | 84.1 deg | extracted |
 | undershoot (stretch) | load_step | at most 60 mV | 14.7 mV | 24.2 mV (ss_hot) | | |
@@ -204,15 +244,24 @@ others, as the source column says. Mismatch rows use 30 fixed-seed samples
 | pm_limit_short_20u (own) | loop_limit | at least 45 deg | 80.6 deg | 76.9 deg (ff_cold) | 79.1 deg | schematic |
 | pm_replica_no_load (own) | loop_replica | at least 45 deg | 96.2 deg | 92.3 deg (ss_hot) | 85.2 deg | extracted |
 | pass_draw (own) | pass_draw | sigma at most 0.5 mV | 0.21 mV | judged at tt | | |
-| burst_dip (own) | load_burst | at most 100 mV | 18.8 to 19.1 mV | 32.0 mV (ss_hot) | 40.0 mV | schematic |
+| burst_dip (own) | load_burst | at most 100 mV | 18.7 to 18.8 mV | 31.6 mV (ss_hot) | 40.0 mV | schematic |
 | pm_push (own) | loop_regulation | at least 45 deg | 63.5 to 83.8 deg | 52.6 deg (ss_cold) | 48.6 deg | extracted |
-| startup_short (own) | short_start | at most 80 mA | 6.5 to 64.1 mA | 65.2 mA (ff_cold) | 65.2 mA | schematic |
+| startup_short (own) | short_start | at most 80 mA | 4.0 to 64.2 mA | 65.2 mA (ff_cold) | 65.2 mA (100 us ramp only) | schematic |
+| startup_short_open (own) | short_start | at most 8 mA | 3.99 to 4.13 mA | 4.69 mA (ff_cold) | | |
+| uvlo_rise (own) | uvlo | 2.9 to 3.6 V | 3.292 V | 3.283 to 3.296 V | | |
+| uvlo_fall (own) | uvlo | 2.45 to 3.15 V | 2.755 V | 2.749 to 2.758 V | | |
+| uvlo_hysteresis (own) | uvlo | at least 0.45 V | 0.536 V | 0.534 V (ss_hot) | | |
+| uvlo_rise_mismatch (own) | uvlo | 2.9 to 3.6 V, 30 samples | 3.274 to 3.313 V | 3.265 to 3.318 V | | |
+| uvlo_fall_mismatch (own) | uvlo | 2.45 to 3.15 V, 30 samples | 2.741 to 2.772 V | 2.733 to 2.774 V | | |
+| uvlo_hysteresis_mismatch (own) | uvlo | at least 0.45 V, 30 samples | 0.532 to 0.542 V | 0.531 V (ss_hot) | | |
 | model_agreement | model | within 5% | not built | | | |
 
 The own rows come from the design review (doc/design_review.rst). Every loop
 is measured by Tian's double injection at a probe inside the IP, with the
 DC path closed, and benches/loopgain.py turns the two runs into a margin.
-A 10 ms supply ramp into a shorted output is not yet limited (section 7).
+The lockout's own cases (a late reference or bias, sweeps into a short, a
+source impedance and a brown-out) are in doc/lockout.rst, from `make
+lockout`.
 
 The plots below were made by `make plots` from the tt runs of the function,
 limit and load_burst benches, with the extracted pass array. The first shows start-up
@@ -248,16 +297,24 @@ The whole of `.ci/run` on a fresh clone of commit 095d000 took 1628 s
 (27.1 minutes) on this machine's 8 cores with nothing else running, nearly
 all of it in the mismatch samples on the extracted array. A second run of it
 took 2166 s while other simulations shared the cores.
+The lockout added two 10 ms ramps to short_start, which took it from 81 to
+about 170 s a corner on the extraction at tt, and the uvlo bench, which runs
+in about 2 s without the pass array, 124 times with its samples. That is
+about 10 minutes of one core, or a little over a minute of the whole run on
+8 cores. `.ci/run` was not run again after the change.
 
     make test
 
 Outside CI, `make crossings` runs each block's shortest bench at the
 crossings of the specification's ranges, on the schematic and then with
 the extracted array, and rewrites doc/crossings.rst (about 20 minutes).
-`make plots` remakes the plots of section 5, and `make layout` the layout
-and its picture.
+`make lockout` runs the lockout's cases of the design review (benches
+lockout_*.sp) at the four corners on the schematic and rewrites
+doc/lockout.rst (about 3 minutes). `make plots` remakes the plots of
+section 5, and `make layout` the layout and its picture.
 
     make crossings
+    make lockout
     make layout
 
 `.ci/run` installs the Python packages (and make, if missing) and then runs
@@ -274,8 +331,3 @@ The following parts are not built yet, and are listed in signoff/pending.
    first circuit fault (swapped matching-amplifier inputs) is caught by
    rdrain_error, and the layout fault (replica drains on the VOUT strap)
    by LVS.
-3. An undervoltage lockout. While VIN ramps slowly (10 ms) into a shorted
-   output the supply current peaks at 114 to 152 mA, because below about
-   2.3 V the comparator cannot act while the error amplifier already pulls
-   the gate down. With a 100 us ramp and the pin open the peak is 10.5 mA
-   at ss_cold.

@@ -105,7 +105,7 @@ array, run uvlo_tt_x of section 5).
 | pass_array   | 500 pass units and 2 replica units of W 8 um, L 1 um, 98 dummies, drawn (section 4) | none |
 | limit_buffer | REXT buffer, pin sink, follower current cap from equal units, cascoded return mirror, follower well diodes | 21 uA pin, 10.5 uA return, 3 uA |
 | limit_sense  | matching OTA and element, reference mirror, comparator, clamp, its keeper and start keeper, lock pull-down | 8 uA |
-| uvlo         | 42 res_high_po units of VIN against VREF, comparator with hysteresis switch, LOCK pull-up and release stack | 2.5 uA divider, 1.5 uA comparator, 1.1 uA pull-up at 5 V |
+| uvlo         | 42 res_high_po units of VIN against VREF, comparator with hysteresis switch, LOCK pull-up and release stack | 2.5 uA divider, 1 uA comparator, about 1 uA pull-up at 5 V |
 
 ## 2 Ports
 

@@ -145,7 +145,7 @@ GROUPS = {
         "comparator": ["xnc", "xnr", "xpr", "xpl", "xpi", "xni", "xpp", "xnp", "xnd"],
         "matching loop": ["xmt", "xma", "xmb", "xml1", "xml2", "xml3", "xml4", "xmn1", "xmn2", "xnm"],
     },
-    "bias": {"bias": ["xn0", "xn1", "xp0", "xp1", "xp2", "xp3"]},
+    "bias": {"bias": ["xn0", "xn1", "xp0", "xp1", "xp2", "xp3", "xp4"]},
 }
 
 BLOCKS = {"xlb": "limit_buffer", "xls": "limit_sense", "xbias": "bias"}

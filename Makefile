@@ -7,7 +7,7 @@ PYTHON  ?= python3
 PDK_ROOT ?= /opt/pdk
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: typical test unit layout signoff pending plots crossings clean
+.PHONY: typical test unit layout signoff pending plots crossings application clean
 
 # ----------------------------------------------------------------------------
 # Main job: the whole regulator at the typical corner
@@ -83,6 +83,23 @@ crossings: build/pass_array.gds
 	$(PYTHON) scripts/crossings.py $(CROSSINGS) --run $(CROSSINGS_OUT) || status=$$?; \
 	$(PYTHON) scripts/crossings.py $(EXTRACTED) --run $(EXTRACTED_OUT) --extracted $(CROSSINGS_OUT) || status=$$?; \
 	$(PYTHON) doc/crossings_tables.py doc/crossings.rst $(CROSSINGS) $(CROSSINGS_OUT) $(EXTRACTED) $(EXTRACTED_OUT) || exit 1; \
+	exit $$status
+
+# ----------------------------------------------------------------------------
+# Application ranges, outside CI
+# ----------------------------------------------------------------------------
+
+# The extracted set runs one simulation at a time and takes hours.  A failed
+# set still lets the document be written, and the target then fails.
+APPLICATION := build/application
+
+application: build/pass_array.gds
+	rm -rf $(APPLICATION)
+	@status=0; \
+	for set in schematic crossing extracted; do \
+		$(PYTHON) scripts/application.py $$set $(APPLICATION)/$$set.toml --run $(APPLICATION)/$$set || status=1; \
+	done; \
+	$(PYTHON) doc/application_tables.py doc/application.rst $(APPLICATION) || exit 1; \
 	exit $$status
 
 clean:

@@ -238,16 +238,22 @@ the eleven crossings of doc/crossings.rst.
      - low
      - The open-pin buffer loses margin with board capacitance on REXT
        (31.5 to 35.9 degrees at 100 pF).
-     - Not built yet. The largest pin capacitance goes into the datasheet,
-       which comes with the model.
-     - loop_buffer at the stated capacitance, every corner.
+     - The datasheet states at most 40 pF on the pin for the pin open and
+       220 pF with R_EXT at most 250 kOhm (doc/application.rst).
+     - loop_buffer at 40 and 220 pF, every corner, schematic and extracted
+       (make application). 46.3 degrees with the pin open at 40 pF and
+       47.0 degrees at 250 kOhm and 220 pF, both at ff_cold.
    * - DR21
      - low
      - Larger output capacitors cut the no-load margin (21.4 to 26.5
        degrees at 10 uF).
-     - Not built yet. The output capacitance and ESR range goes into the
-       datasheet.
-     - loop_regulation at the ends of the stated range, every corner.
+     - The datasheet states 1 to 2.2 uF with 5 mOhm to 0.5 Ohm ESR, which
+       holds at the sign-off corners (doc/application.rst). At the
+       ss_hot_low crossing 2.2 uF falls to 34.8 degrees on the schematic.
+     - The four loop benches at the corners of that range, every corner,
+       schematic and extracted (make application). Least margin 46.8
+       degrees (2.2 uF with 5 mOhm, current pushed into VOUT, ss_hot,
+       extracted).
    * - DR22
      - high
      - 30 mA applied 1 ms after VIN comes up with no load, or 300 us after

@@ -2,7 +2,8 @@
 
 lulldolimit is a 3.3 V, 30 mA PMOS low-dropout regulator IP for SKY130, built
 on 5 V g5v0d10v5 devices. It runs from VIN 3.7 to 5.5 V over -40 to 125 C and
-is stable with 1 uF and 20 mOhm on its output. One board resistor from the
+is stable with 1 to 2.2 uF and 5 mOhm to 0.5 Ohm ESR on its output at the
+sign-off corners (1 uF with 20 mOhm specified). One board resistor from the
 REXT pin to VSS sets the short-circuit current to
 
     I_LIM = 3000 x (I_REXT + 1 uA),   I_REXT = 1.25 V / R_EXT
@@ -97,8 +98,8 @@ The top cell (lulldolimit) has the following ports.
 |-------|--------|--------------------|-------------|
 | VIN   | supply | 3.7 to 5.5 V       | input and pass-device source |
 | VSS   | ground | 0 V                | ground |
-| VOUT  | output | 3.3 V, 0 to 30 mA  | regulated output, 1 uF with 20 mOhm ESR to VSS |
-| REXT  | analog | 1.25 V             | limit-setting resistor to VSS, open to 62.5 kOhm |
+| VOUT  | output | 3.3 V, 0 to 30 mA  | regulated output, 1 to 2.2 uF with 5 mOhm to 0.5 Ohm ESR to VSS |
+| REXT  | analog | 1.25 V             | limit-setting resistor to VSS, open to 62.5 kOhm, at most 40 pF on the pin (220 pF with R_EXT at most 250 kOhm) |
 | VREF  | input  | 1.25 V             | reference from the chip |
 | IBIAS | input  | 1 uA into the pin  | bias current from the chip |
 
@@ -215,6 +216,18 @@ is measured by Tian's double injection at a probe inside the IP, with the
 DC path closed, and benches/loopgain.py turns the two runs into a margin.
 A 10 ms supply ramp into a shorted output is not yet limited (section 7).
 
+The ranges of the board parts in section 2 come from `make application`
+(doc/application.rst, 2026-12-24), which runs the four loop testbenches with
+the output capacitor, its ESR or the REXT pin capacitance changed, at the four
+sign-off corners. The ranges were found on the schematic, and their ends were
+run again with the extracted array. On the extracted array the least margin
+at an end is 46.8 deg for 2.2 uF with 5 mOhm (regulation loop with current
+pushed into VOUT, ss_hot) and 46.3 deg for 40 pF with the pin open (ff_cold).
+Above 1 uF the range holds at the sign-off corners only. At the ss_hot_low
+crossing the regulation loop keeps 48.6 deg with 1 uF and 20 mOhm but falls
+to 41.2 deg with 1.5 uF and 100 mOhm and to 34.8 deg with 2.2 uF and 5 mOhm,
+on the schematic.
+
 The plots below were made by `make plots` from the tt runs of the function,
 limit and load_burst benches, with the extracted pass array. The first shows start-up
 into 110 Ohm and 1 uF, a 200 us short to VSS and recovery, the second the
@@ -255,10 +268,13 @@ yet.
 Outside CI, `make crossings` runs each block's shortest bench at the
 crossings of the specification's ranges, on the schematic and then with
 the extracted array, and rewrites doc/crossings.rst (about 20 minutes).
-`make plots` remakes the plots of section 5, and `make layout` the layout
-and its picture.
+`make application` rewrites doc/application.rst from the loop testbenches
+with other board capacitors (2 hours 4 minutes, most of it in the extracted
+runs, which run one at a time). `make plots` remakes the plots of section 5,
+and `make layout` the layout and its picture.
 
     make crossings
+    make application
     make layout
 
 `.ci/run` installs the Python packages (and make, if missing) and then runs

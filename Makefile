@@ -7,7 +7,7 @@ PYTHON  ?= python3
 PDK_ROOT ?= /opt/pdk
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: typical test unit layout signoff pending curves crossings lockout clean
+.PHONY: typical test unit layout signoff pending curves crossings lockout application clean
 
 # ----------------------------------------------------------------------------
 # Main job: the whole regulator at the typical corner
@@ -94,6 +94,23 @@ crossings: build/pass_array.gds
 # The record is written even when a row is missed, and the target then fails.
 lockout:
 	$(PYTHON) scripts/lockout.py build/lockout.toml build/signoff/lockout doc/lockout.rst
+
+# ----------------------------------------------------------------------------
+# Application ranges, outside CI
+# ----------------------------------------------------------------------------
+
+# The extracted set runs one simulation at a time and takes hours.  A failed
+# set still lets the document be written, and the target then fails.
+APPLICATION := build/application
+
+application: build/pass_array.gds
+	rm -rf $(APPLICATION)
+	@status=0; \
+	for set in schematic crossing extracted; do \
+		$(PYTHON) scripts/application.py $$set $(APPLICATION)/$$set.toml --run $(APPLICATION)/$$set || status=1; \
+	done; \
+	$(PYTHON) doc/application_tables.py doc/application.rst $(APPLICATION) || exit 1; \
+	exit $$status
 
 clean:
 	rm -rf build

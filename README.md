@@ -2,7 +2,8 @@
 
 lulldolimit is a 3.3 V, 30 mA PMOS low-dropout regulator IP for SKY130, built
 on 5 V g5v0d10v5 devices. It runs from VIN 3.7 to 5.5 V over -40 to 125 C and
-is stable with 1 uF and 20 mOhm on its output. One board resistor from the
+is stable with 1 to 2.2 uF and 5 mOhm to 0.5 Ohm ESR on its output at the
+sign-off corners (1 uF with 20 mOhm specified). One board resistor from the
 REXT pin to VSS sets the short-circuit current to
 
     I_LIM = 3000 x (I_REXT + 1 uA),   I_REXT = 1.25 V / R_EXT
@@ -222,11 +223,15 @@ the extracted array, and rewrites doc/crossings.rst (about 20 minutes).
 (datasheet section 4, about 20 minutes on this machine). `make lockout`
 runs the lockout's cases of the design review (benches lockout_*.sp) at the
 four corners on the schematic and rewrites doc/lockout.rst (about 3
-minutes), and `make layout` redraws the layout and its picture.
+minutes). `make application` runs every loop at the ends of the stated REXT
+pin capacitance and output capacitor ranges at the four corners and rewrites
+doc/application.rst (about 2 hours, most of it on the extracted array), and
+`make layout` redraws the layout and its picture.
 
     make crossings
     make curves
     make lockout
+    make application
     make layout
 
 `.ci/run` installs the Python packages (and make, if missing) and then runs

@@ -58,8 +58,15 @@ The block diagram shows the signal paths.
     VREF ──────────────────────┐   ┌──────────┴───────────┐
                                └──►│ limit_buffer         ├──── REXT pin ── R_EXT ── VSS
     IBIAS ──► bias ── 1 uA each ──►│ follower, 1 uA sink, │
-                                   │ 30 uA cap, P4:P5 2:1 │
-                                   └──────────────────────┘
+                        │          │ 30 uA cap, P4:P5 2:1 │
+                        │          └──────────────────────┘
+    VREF, VIN ──────────┴──►┌──────────────────────┐  LOCK: gate sink off in
+                            │ uvlo: VIN divider,   ├──────► error_amp, clamp held
+                            │ comparator, pull-up  │        on in limit_sense
+                            └──────────────────────┘
+
+An undervoltage lockout holds the pass device off until VIN passes about
+3.3 V (section 5.5).
 
 The next table lists the blocks. Each is one hand-written subcircuit under
 spice/. The pass array is drawn (section 8), and the others are simulated on
@@ -90,8 +97,13 @@ their schematics with estimated wire loads in the top cell.
        mirror, follower well diodes
      - 21 uA pin, 10.5 uA return, 3 uA
    * - limit_sense
-     - matching loop, reference mirror, comparator, clamp and its keeper
+     - matching loop, reference mirror, comparator, clamp, its keepers and
+       the lock pull-down
      - 8 uA
+   * - uvlo
+     - VIN divider against VREF, comparator with hysteresis, lock pull-up
+       needing no bias
+     - 2.5 uA divider, 1 uA comparator, about 1 uA pull-up
 
 2 Ports
 ===============================================================================
@@ -125,7 +137,7 @@ The top cell (lulldolimit) has the following ports.
    * - VREF
      - input
      - 1.25 V
-     - reference from the chip, drives gates only
+     - reference from the chip, drives gates only (section 5.5)
    * - IBIAS
      - input
      - 1 uA into the pin
@@ -308,17 +320,81 @@ never leaves the output unlimited.
 5.3 REXT pin capacitance
 -------------------------------------------------------------------------------
 
-APPLICATION_PIN
+The REXT buffer is a unity-gain loop whose output pole is set by the pin
+capacitance and the follower's current, so board capacitance on the pin
+lowers its margin, most with the pin open. The next table gives the largest
+pin capacitance that keeps every loop at 45 degrees at the four corners, from
+`make application` (doc/application.rst, runs at the stated values on the
+schematic and on the extracted array).
+
+.. list-table::
+   :header-rows: 1
+
+   * - R_EXT
+     - Largest pin capacitance
+     - Worst margin at that value
+   * - any, pin open included
+     - 40 pF
+     - 46.3 degrees (loop_buffer, pin open, ff_cold)
+   * - at most 250 kOhm
+     - 220 pF
+     - 47.0 degrees (loop_buffer, 250 kOhm, ff_cold)
+
+Just outside these values the margin falls to 42.2 degrees at 50 pF with the
+pin open and 39.6 degrees at 330 pF with 250 kOhm (schematic).
 
 5.4 Output capacitor
 -------------------------------------------------------------------------------
 
-APPLICATION_OUTPUT
+The regulation loop has its dominant pole at the output, so the output
+capacitor and its ESR move the margin. Every loop keeps 45 degrees at the
+four sign-off corners with 1 to 2.2 uF and an ESR of 5 mOhm to 0.5 Ohm, from
+runs at the four corners of that range on the schematic and on the extracted
+array (`make application`, doc/application.rst). The next table gives the
+worst margin at each end, all in the regulation loop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output capacitor
+     - Worst margin, extracted array
+   * - 1 uF, 5 mOhm
+     - 52.6 degrees (current pushed in, ss_cold)
+   * - 1 uF, 0.5 Ohm
+     - 55.0 degrees (current pushed in, ss_cold)
+   * - 2.2 uF, 5 mOhm
+     - 46.8 degrees (current pushed in, ss_hot)
+   * - 2.2 uF, 0.5 Ohm
+     - 47.6 degrees (current pushed in, ss_hot)
+
+Above 1 uF the range holds at the four sign-off corners only. At the
+crossing of slow devices, 125 C, 3.7 V and low passives the regulation loop
+falls to 41.2 degrees with 1.5 uF and 100 mOhm and to 34.8 degrees with
+2.2 uF and 5 mOhm (schematic), while the specified 1 uF with 20 mOhm keeps
+48.7 degrees there. A design that must hold 45 degrees at every crossing
+should therefore use 1 uF. Outside the range, 4.7 uF with 20 mOhm gives
+34.8 degrees and 1 uF with 1 Ohm 34.5 degrees (schematic).
 
 5.5 Power-up
 -------------------------------------------------------------------------------
 
-POWER_UP
+An undervoltage lockout (block uvlo) compares a 2 MOhm res_high_po divider
+of VIN with VREF. Until VIN passes 3.27 to 3.32 V, it holds the limit clamp
+on and the error amplifier's gate sink off, so the pass device is off, and
+it locks again below 2.73 to 2.77 V (uvlo bench, four corners with 30
+mismatch samples, schematic). At release the gate falls slowly and the
+supply current rises to the limit from below, so a 10 ms ramp into a
+shorted output peaks at 63.9 to 65.1 mA at I_REXT 20 uA and 3.6 to 4.5 mA
+with the pin open (short_start, extracted array).
+
+The lockout needs no bias to stay locked, and releases at VIN = 2.64 x VREF
+as long as VREF is at least 0.38 x VIN. A reference that comes up later,
+down to 0.3 x VIN, was run at every corner, and the supply current then
+stays within the limit. IBIAS may come at any point. Below the falling
+threshold the output turns off, and it restarts through the limit when VIN
+returns. The source impedance of VIN must be at most 3 Ohm, so that the
+limit current at release cannot pull VIN back through the 0.54 V of
+hysteresis. doc/lockout.rst gives these runs (`make lockout`, schematic).
 
 6 Port from the article
 ===============================================================================

@@ -193,8 +193,8 @@ The project needs ngspice 45, Magic 8.3, the SKY130 kit (sky130A) under
 PDK_ROOT, Python 3 with numpy, scipy, pytest and matplotlib (and the klayout
 module for the layout picture), GNU make, and the
 sign-off command `signoff`, which judges every row. Only a last line of
-SIGNOFF PASS from `signoff run` is signed off. Until the items in
-signoff/pending are done, the run ends in SIGNOFF OPEN.
+SIGNOFF PASS from `signoff run` is signed off, and both configurations end
+there.
 
 The main job simulates the whole regulator at typical and prints the key
 figures of the function, limit, quiescent, loop and model benches.
@@ -240,4 +240,8 @@ doc/failures.rst.
 
 ## 4 Open items
 
-OPEN_ITEMS
+signoff/pending is empty: every row of the specification and every own row
+is met on the extracted array. What remains lies beyond the specification:
+drawing the other blocks, a fold-back limit driven by the feedback voltage,
+and an output range above 1 uF that keeps 45 degrees at every crossing as
+well as at the four corners (datasheet section 5.4).

@@ -229,16 +229,17 @@ release to no load lifts it by 16.4 mV (tt).
 
 .. image:: load_step_tt.png
 
-At start-up into 110 Ohm and 1 uF the limit holds the supply current at
-63 mA while the capacitor charges, and VOUT reaches 97% of 3.3 V 188 us after
-the VIN ramp starts (tt).
+At start-up into 110 Ohm and 1 uF the lockout holds the pass device off
+until VIN passes 3.3 V, the limit then holds the supply current at 63 mA
+while the capacitor charges, and VOUT reaches 97% of 3.3 V 215 us after the
+VIN ramp starts (tt).
 
 .. image:: startup_tt.png
 
 With the output shorted the supply current settles at 63.7 mA, after a peak
 of 193 mA in the first microseconds, before the limit loop has pulled the
-gate up. Into a shorted output at start-up the current rises to 64.1 mA at
-I_REXT 20 uA and 6.5 mA with the pin open (tt).
+gate up. Into a shorted output at start-up the current rises to 64.2 mA at
+I_REXT 20 uA and 4.0 mA with the pin open (tt).
 
 .. image:: short_tt.png
 
@@ -476,9 +477,9 @@ the four corners, from the run named in its first line.
 .. include:: model_corners.rst
 
 The model agrees with the transistors within 0.12% at every corner, against
-5% allowed. The largest term is the replica's 2.1% at the floor, which the
-re-centred N x G absorbs, and the comparator adds 0.7% of the replica
-current.
+5% allowed. The largest term is the replica's 2.1 to 3.1% at the floor, which the
+re-centred N x G absorbs at tt, and the comparator adds 0.6 to 1.0% of the
+replica current.
 
 7.2 Mismatch budget
 -------------------------------------------------------------------------------
@@ -495,7 +496,9 @@ the array testbench's gate sweep, times the threshold sigma of two units
 against 500. The predicted sigma at tt is compared with the sigma over mean
 of 100 fixed-seed samples of the whole regulator on the extracted array
 (isc_15u_spread), and the goal model_sigma_ratio holds their ratio within
-0.75 to 1.25.
+0.75 to 1.25. The budget predicts 1.19% and the samples give 1.34%, a ratio
+of 0.888, in the run of section 3. The reference mirror (0.77%), the replica
+units (0.71%) and the return mirror (0.54%) give nearly all of it.
 
 An earlier form of the model bench took these sigmas from 100 fixed-seed
 mismatch samples of the same buffer and comparator testbenches at tt

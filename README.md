@@ -115,70 +115,63 @@ array, run uvlo_tt_x of section 5).
 ## 2 Results
 
 Every bench of signoff/lulldolimit.toml simulates the extracted pass array
-with the other blocks on their schematics, so the tt and corner columns
-below come from the extraction, in the `signoff run signoff/lulldolimit.toml`
-of `.ci/run` on a fresh clone of commit 095d000 with an empty HOME
-(2026-12-24, SIGNOFF OPEN on the model items only). The tt column
-is the typical corner (tt, 5.0 V, 27 C), where a row is judged at 3.7 V and
-5.5 V both ends are given, and the corner column gives the worst value over
-tt, ss_hot, ss_cold and ff_cold. The crossing column gives the worst value
-over the eleven crossings of doc/crossings.rst, from `make crossings`
-without mismatch samples. Its source is the extraction for the benches that
-the array bears on (dropout, replica, loop_regulation, loop_replica, and
-limit and limit_pin at their worst crossings) and the schematic for the
-others, as the source column says. Mismatch rows use 30 fixed-seed samples
-(100 for the spread), at tt unless the row lists its corners.
-
-The undervoltage lockout changed the circuit after that run. Every bench was
-then run again at tt with `signoff sim --samples 0` on the extraction (run
-folder build/uvlo_tt_x), and function, short_start, quiescent, load_burst
-and uvlo at ss_hot, ss_cold and ff_cold (build/uvlo_c_x). The tt column and
-the worst corner of those five benches come from these runs, and every row
-among them is met. The uvlo bench holds only the bias block and the
-lockout, so its rows are on the schematic, and its 30 samples at each
-corner come from `signoff sim signoff/lulldolimit.toml uvlo --samples 30`.
-The other corner columns, the mismatch rows of the other benches and the
-crossing column are from the earlier record and were not run again.
+with the other blocks on their schematics (the uvlo and return_mirror
+benches hold no pass array and are schematic). The tt and worst-corner
+columns come from the `signoff run signoff/lulldolimit.toml` of `.ci/run` on
+a fresh clone of commit e1a98dc with an empty HOME (2026-12-24), which ends
+SIGNOFF PASS. The tt column is the typical corner (tt, 5.0 V, 27 C), and the
+worst-corner column gives the value nearest the limit over tt, ss_hot,
+ss_cold and ff_cold. Mismatch rows use 30 fixed-seed samples (100 for the
+spread), at tt unless the row lists its corners. The crossing column gives
+the worst value over the eleven crossings of doc/crossings.rst from `make
+crossings`, which ran before the undervoltage lockout was added and was not
+run again after it. Its source is the extraction for the benches that the
+array bears on and the schematic for the others, as the source column says.
+The datasheet (doc/datasheet.rst, section 3) gives the same run's figures
+for every row.
 
 | Row | Bench | Limit | tt | Worst corner | Worst crossing | Source of crossing |
 |-----|-------|-------|----|--------------|----------------|--------------------|
-| regulation_tt, output error at 30 mA | function | within 2% | 0.105 to 0.118% | | | |
-| regulation | function | within 3% | 0.105 to 0.118% | 0.162% (ss_hot) | | |
-| startup | function | at most 500 us | 214.8 us | 291.7 us (ss_hot) | | |
-| isc_10u | limit | 28.05 to 37.95 mA | 33.5 to 33.8 mA | 34.3 mA (ss_cold, 5.5 V) | 33.1 to 34.3 mA | extracted |
-| isc_20u | limit | 53.55 to 72.45 mA | 63.6 to 63.8 mA | 64.5 mA (ss_cold, 5.5 V) | 63.0 to 64.5 mA | extracted |
-| isc_open | limit | 1.5 to 8 mA | 3.4 to 3.5 mA | 3.40 to 3.71 mA | 3.27 to 3.75 mA | extracted |
-| isc_10u_mismatch | limit | 28.05 to 37.95 mA | 32.3 to 35.0 mA | | | |
-| isc_20u_mismatch | limit | 53.55 to 72.45 mA | 61.9 to 65.5 mA | | | |
-| isc_15u_spread (stretch) | limit | none | sigma over mean 1.25% | | | |
-| isc_linearity (stretch) | limit | none | 0.079% | 0.143% | 0.152% | extracted |
-| pin_error | pin | within 15 mV | 0.43 to 4.02 mV | 4.86 mV (ss_hot, 5.5 V) | 5.35 mV | schematic |
-| pin_error_mismatch | pin | within 15 mV | -2.33 to 6.37 mV | | | |
+| regulation_tt, output error at 30 mA | function | within 2% | 0.1053 to 0.1175 % | 0.1175 % (tt) |  |  |
+| regulation | function | within 3% | 0.1053 to 0.1175 % | 0.1623 % (ss_hot) |  |  |
+| startup | function | at most 500 us | 214.8 us | 291.7 us (ss_hot) |  |  |
+| isc_10u | limit | 28.05 to 37.95 mA | 33.48 to 33.85 mA | 34.28 mA (ss_cold vdd=5.5) | 33.1 to 34.3 mA | extracted |
+| isc_20u | limit | 53.55 to 72.45 mA | 63.57 to 63.84 mA | 64.49 mA (ss_cold vdd=5.5) | 63.0 to 64.5 mA | extracted |
+| isc_open | limit | 1.5 to 8 mA | 3.418 to 3.513 mA | 3.4 mA (ff_cold vdd=3.7) | 3.27 to 3.75 mA | extracted |
+| isc_10u_mismatch | limit | 28.05 to 37.95 mA | 32.81 to 35.03 mA | 35.03 mA (tt vdd=5.5 sample 27) |  |  |
+| isc_20u_mismatch | limit | 53.55 to 72.45 mA | 62.64 to 65.6 mA | 65.6 mA (tt vdd=5.5 sample 27) |  |  |
+| isc_15u_spread (stretch) | limit | none | sigma over mean 1.34% |  |  |  |
+| isc_linearity (stretch) | limit | none | 0.07909 % | 0.008519 to 0.143 % | 0.152% | extracted |
+| pin_error | pin | within 15 mV | 0.4328 to 4.018 mV | 4.86 mV (ss_hot vdd=5.5) | 5.35 mV | schematic |
+| pin_error_mismatch | pin | within 15 mV | -3.331 to 6.053 mV | 6.053 mV (tt vdd=5.5 sample 19) |  |  |
 | dropout | dropout | at most 300 mV | 112 mV (not judged) | 144.7 mV (ss_hot, judged there) | 145.3 mV | extracted |
 | quiescent | quiescent | at most 150 uA | 128.7 uA | judged at tt | 132.7 uA (before the lockout) | schematic |
-| pm_regulation | loop_regulation | at least 45 deg | 67.2 to 85.7 deg | 63.7 deg (ss_cold) | 56.8 deg | extracted |
-| pm_limit | loop_limit | at least 45 deg | 80.2 to 90.7 deg | 76.6 deg (ff_cold) | 75.1 deg | schematic |
-| pm_buffer | loop_buffer | at least 45 deg | 63.0 to 85.7 deg | 59.6 deg (ff_cold) | 61.1 deg | schematic |
-| pm_replica | loop_replica | at least 45 deg | 91.9 to 113.3 deg | 89.9 deg (ss_hot) | 84.1 deg | extracted |
-| undershoot (stretch) | load_step | at most 60 mV | 14.7 mV | 24.2 mV (ss_hot) | | |
-| isc_pin_short (own) | limit_pin | 80 to 110 mA, 30 samples | 87.4 to 99.8 mA | 86.5 to 101.7 mA | 91.7 to 98.8 mA | extracted |
-| rdrain_error (own) | dropout | within 20 mV | 0.62 mV | 1.06 mV (ss_hot) | 1.06 mV | extracted |
-| matching_floor (own) | replica | at most 1.0 V, 30 samples | 0.81 to 0.83 V | 0.965 V (ss_cold) | 0.981 V | extracted |
-| pm_no_load (own) | loop_regulation | at least 45 deg | 71.6 deg | 67.3 deg (ss_hot) | 57.2 deg | extracted |
-| pm_limit_short_20u (own) | loop_limit | at least 45 deg | 80.6 deg | 76.9 deg (ff_cold) | 79.1 deg | schematic |
-| pm_replica_no_load (own) | loop_replica | at least 45 deg | 96.2 deg | 92.3 deg (ss_hot) | 85.2 deg | extracted |
-| pass_draw (own) | pass_draw | sigma at most 0.5 mV | 0.21 mV | judged at tt | | |
-| burst_dip (own) | load_burst | at most 100 mV | 18.7 to 18.8 mV | 31.6 mV (ss_hot) | 40.0 mV | schematic |
-| pm_push (own) | loop_regulation | at least 45 deg | 63.5 to 83.8 deg | 52.6 deg (ss_cold) | 48.6 deg | extracted |
-| startup_short (own) | short_start | at most 80 mA | 4.0 to 64.2 mA | 65.2 mA (ff_cold) | 65.2 mA (100 us ramp only) | schematic |
-| startup_short_open (own) | short_start | at most 8 mA | 3.99 to 4.13 mA | 4.69 mA (ff_cold) | | |
-| uvlo_rise (own) | uvlo | 2.9 to 3.6 V | 3.292 V | 3.283 to 3.296 V | | |
-| uvlo_fall (own) | uvlo | 2.45 to 3.15 V | 2.755 V | 2.749 to 2.758 V | | |
-| uvlo_hysteresis (own) | uvlo | at least 0.45 V | 0.536 V | 0.534 V (ss_hot) | | |
-| uvlo_rise_mismatch (own) | uvlo | 2.9 to 3.6 V, 30 samples | 3.274 to 3.313 V | 3.265 to 3.318 V | | |
-| uvlo_fall_mismatch (own) | uvlo | 2.45 to 3.15 V, 30 samples | 2.741 to 2.772 V | 2.733 to 2.774 V | | |
-| uvlo_hysteresis_mismatch (own) | uvlo | at least 0.45 V, 30 samples | 0.532 to 0.542 V | 0.531 V (ss_hot) | | |
-| model_agreement | model | within 5% | not built | | | |
+| pm_regulation | loop_regulation | at least 45 deg | 67.2 to 85.67 deg | 63.7 deg (ss_cold) | 56.8 deg | extracted |
+| pm_limit | loop_limit | at least 45 deg | 80.16 to 90.74 deg | 76.61 deg (ff_cold) | 75.1 deg | schematic |
+| pm_buffer | loop_buffer | at least 45 deg | 62.98 to 85.74 deg | 59.59 deg (ff_cold) | 61.1 deg | schematic |
+| pm_replica | loop_replica | at least 45 deg | 91.94 to 113.3 deg | 89.88 deg (ss_hot) | 84.1 deg | extracted |
+| undershoot (stretch) | load_step | at most 60 mV | 14.69 mV | 11.45 to 24.2 mV |  |  |
+| isc_pin_short (own) | limit_pin | 80 to 110 mA, 30 samples | 87.35 to 100.4 mA | 86.43 mA (ss_cold vdd=3.7 sample 9) | 91.7 to 98.8 mA | extracted |
+| rdrain_error (own) | dropout | within 20 mV | 0.6232 mV | 1.058 mV (ss_hot) | 1.06 mV | extracted |
+| matching_floor (own) | replica | at most 1.0 V, 30 samples | 0.8081 to 0.8248 V | 0.9582 V (ss_cold sample 29) | 0.981 V | extracted |
+| pm_no_load (own) | loop_regulation | at least 45 deg | 71.61 deg | 67.26 deg (ss_hot) | 57.2 deg | extracted |
+| pm_limit_short_20u (own) | loop_limit | at least 45 deg | 80.55 deg | 76.93 deg (ff_cold) | 79.1 deg | schematic |
+| pm_replica_no_load (own) | loop_replica | at least 45 deg | 96.16 deg | 92.29 deg (ss_hot) | 85.2 deg | extracted |
+| pass_draw (own) | pass_draw | sigma at most 0.5 mV | 0.2062 mV | judged at tt |  |  |
+| burst_dip (own) | load_burst | at most 100 mV | 18.67 to 18.85 mV | 31.55 mV (ss_hot) | 40.0 mV | schematic |
+| pm_push (own) | loop_regulation | at least 45 deg | 63.53 to 83.76 deg | 52.58 deg (ss_cold) | 48.6 deg | extracted |
+| startup_short (own) | short_start | at most 80 mA | 3.994 to 64.23 mA | 65.24 mA (ff_cold) | 65.2 mA (100 us ramp only) | schematic |
+| startup_short_open (own) | short_start | at most 8 mA | 3.994 to 4.131 mA | 4.687 mA (ff_cold) |  |  |
+| uvlo_rise (own) | uvlo | 2.9 to 3.6 V | 3.292 V | 3.296 V (ss_cold) |  |  |
+| uvlo_fall (own) | uvlo | 2.45 to 3.15 V | 2.755 V | 2.749 V (ss_hot) |  |  |
+| uvlo_hysteresis (own) | uvlo | at least 0.45 V | 0.5362 V | 0.534 V (ss_hot) |  |  |
+| uvlo_rise_mismatch (own) | uvlo | 2.9 to 3.6 V, 30 samples | 3.274 to 3.313 V | 3.318 V (ss_cold sample 24) |  |  |
+| uvlo_fall_mismatch (own) | uvlo | 2.45 to 3.15 V, 30 samples | 2.741 to 2.772 V | 2.733 V (ss_hot sample 8) |  |  |
+| uvlo_hysteresis_mismatch (own) | uvlo | at least 0.45 V, 30 samples | 0.5323 to 0.5421 V | 0.5309 V (ss_hot sample 25) |  |  |
+| model_sigma (stretch) | model | none | 1.19% predicted | | | |
+| model_sigma_ratio (goal) | model, limit | 0.75 to 1.25 | 0.888 | | | |
+| return_mirror (own) | return_mirror | within 1% | 0.033% | 0.081% (ff_cold) | | |
+| model_agreement | model | within 5% | 0.08307 % | 0.117 % (ff_cold) |  |  |
 
 The own rows come from the design review (doc/design_review.rst). Every loop
 is measured by Tian's double injection at a probe inside the IP, with the
@@ -204,15 +197,14 @@ figures of the function, limit, quiescent, loop and model benches.
 The tests are what CI runs: the post-script unit tests, the pass array's
 GDS from layout/pass_array.tcl, `signoff run` on each configuration in
 signoff/ (the regulator, and the drawn array alone), and the pending list.
-The whole of `.ci/run` on a fresh clone of commit 095d000 took 1628 s
-(27.1 minutes) on this machine's 8 cores with nothing else running, nearly
-all of it in the mismatch samples on the extracted array. A second run of it
-took 2166 s while other simulations shared the cores.
-The lockout added two 10 ms ramps to short_start, which took it from 81 to
-about 170 s a corner on the extraction at tt, and the uvlo bench, which runs
-in about 2 s without the pass array, 124 times with its samples. That is
-about 10 minutes of one core, or a little over a minute of the whole run on
-8 cores. `.ci/run` was not run again after the change.
+The whole of `.ci/run` on a fresh clone of commit e1a98dc, with the model
+bench, the lockout and its benches, took 2624 s (43.7 minutes) on this
+machine's 8 cores, against 1628 s for commit 095d000 before them. That is
+over the 30 minutes that CI aims at, and it stands in signoff/pending. The
+extracted array makes every run start slowly, and the longest runs are
+loop_regulation (about 11 minutes a corner), short_start with its two 10 ms
+ramps (about 3 minutes a corner) and the 100 mismatch samples of the limit
+and replica benches.
 
     make test
 
@@ -240,8 +232,10 @@ doc/failures.rst.
 
 ## 4 Open items
 
-signoff/pending is empty: every row of the specification and every own row
-is met on the extracted array. What remains lies beyond the specification:
+Every row of the specification and every own row is met on the extracted
+array, and both configurations end SIGNOFF PASS. signoff/pending holds one
+item, the CI time, which is over the 30 minutes that the specification aims
+at (section 3). What else remains lies beyond the specification:
 drawing the other blocks, a fold-back limit driven by the feedback voltage,
 and an output range above 1 uF that keeps 45 degrees at every crossing as
 well as at the four corners (datasheet section 5.4).

@@ -203,7 +203,8 @@ and Cc of 51 pF have a time constant of 82 us.
 ===============================================================================
 
 The curves are drawn by `make curves` from its own runs under build/curves,
-one `signoff sim` call for each bench with no mismatch samples. Every run
+one `signoff sim` call for each bench with no mismatch samples (2026-12-24,
+work tree at commit df4d08d, 22.8 minutes). Every run
 simulates the extracted pass array with the other blocks on their
 schematics, except the noise density, which is the model's estimate. Each
 picture names its corners and run folder under the plot.
@@ -238,8 +239,9 @@ VIN ramp starts (tt).
 
 With the output shorted the supply current settles at 63.7 mA, after a peak
 of 193 mA in the first microseconds, before the limit loop has pulled the
-gate up. Into a shorted output at start-up the current rises to 64.2 mA at
-I_REXT 20 uA and 4.0 mA with the pin open (tt).
+gate up. Into a shorted output at start-up the current rises to 64.1 mA at
+I_REXT 20 uA and 4.1 mA with the pin open with the 100 us ramp of the plot,
+and to 64.2 and 4.0 mA with a 10 ms ramp (tt).
 
 .. image:: short_tt.png
 

@@ -36,7 +36,7 @@ set ngbehavior=hsa
 
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
 STEP = re.compile(r"^step m\.(\S+)\.msky130_fd_pr__[np]fet_g5v0d10v5 (\w+) = ([-+0-9.eE]+)\s*$")
-DEVICE = re.compile(r"^(X\w+)\s+(?:\S+\s+){4}sky130_fd_pr__([np]fet)_g5v0d10v5\s+(.*)$", re.I)
+MOS = re.compile(r"^sky130_fd_pr__([np]fet)_g5v0d10v5$", re.I)
 
 # the blocks of each budget bench, by instance name
 BENCH_BLOCKS = {
@@ -97,26 +97,17 @@ def run(deck, folder, header, netlist, values=None, wanted=(), devices=()):
 
 def block_devices(netlist_text, bench):
     """MOS instances of a budget bench's blocks: path, kind, W, L, mult."""
-    bodies, current = {}, None
-    for line in netlist_text.splitlines():
-        words = line.split()
-        if words[:1] == [".subckt"]:
-            current = words[1].lower()
-            bodies[current] = []
-        elif words[:1] == [".ends"]:
-            current = None
-        elif current:
-            bodies[current].append(line)
+    subckts = noise.parse_subckts(netlist_text)
     devices = []
     for instance, block in BENCH_BLOCKS[bench].items():
-        if block not in bodies:
+        if block not in subckts:
             raise SimulationError(f"netlist: no subcircuit {block}")
-        for line in bodies[block]:
-            match = DEVICE.match(line.strip())
+        for card in subckts[block].cards:
+            match = MOS.match(card.model)
             if not match:
                 continue
-            size = dict(re.findall(r"(\w+)=([\d.eE+-]+)", match.group(3)))
-            devices.append((f"{instance}.{match.group(1).lower()}", match.group(2),
+            size = dict(param.split("=", 1) for param in card.params)
+            devices.append((f"{instance}.{card.name.lower()}", match.group(1),
                             float(size["w"]), float(size["l"]), float(size.get("mult", 1))))
     if not devices:
         raise SimulationError(f"netlist: no transistors in the {bench} bench's blocks")

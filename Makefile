@@ -6,6 +6,8 @@ CONFIG  := signoff/lulldolimit.toml
 PYTHON  ?= python3
 PDK_ROOT ?= /opt/pdk
 SIM     := signoff sim $(CONFIG)
+JOBS    ?= $(shell nproc)
+TYPICAL := function limit quiescent loop_regulation loop_limit loop_replica restart model
 
 .PHONY: typical test unit layout signoff pending curves crossings lockout application clean
 
@@ -13,10 +15,8 @@ SIM     := signoff sim $(CONFIG)
 # Main job: the whole regulator at the typical corner
 # ----------------------------------------------------------------------------
 
-typical:
-	@for bench in function limit quiescent loop_regulation loop_limit loop_replica model; do \
-		$(SIM) $$bench --corner tt --samples 0 | head -n 1 || exit 1; \
-	done
+typical: build/pass_array.gds
+	$(SIM) $(TYPICAL) --corner tt --samples 0 -j $(JOBS) --out build/signoff/typical
 
 # ----------------------------------------------------------------------------
 # Tests, as CI runs them

@@ -1,7 +1,7 @@
 * ============================================================================
 * error_amp.spice : Miller two-stage error amplifier
 * ============================================================================
-.subckt error_amp VIN VSS VREF FB GATE IB VOUT GSENSE LOCK
+.subckt error_amp VIN VSS VREF FB GATE IB VOUT GSENSE LOCK LOCKB REG
 
 * bias diode, 1 uA from the bias block
 XND   IB   IB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=4  l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58
@@ -73,4 +73,30 @@ XNPO  VOUT DP   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=1 ad=58    as=58  
 * the clamp holds the gate at VIN against nothing. LOCK needs no bias, and
 * XNL wins over the bias block from about 1 V of VIN.
 XNL   IB   LOCK VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2   l=1 ad=0.58  as=0.58  pd=4.58   ps=4.58
+
+* ----------------------------------------------------------------------------
+* Regulation flag
+* ----------------------------------------------------------------------------
+
+* REG is set when FB first reaches VREF after a release and is held until
+* the next lockout. It enables the clamp keeper in limit_sense, which must
+* stay off while the output recharges, whatever charge it kept.
+* set: a sixth of XP2, which turns on only once N1 leaves VIN
+* XPFS caps it at 0.5 uA and carries nothing until the bias is up, so N1
+* left anywhere by the lockout cannot set REG at the release
+XPF   FS   N1   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=2   l=1 ad=0.58  as=0.58  pd=4.58   ps=4.58
+XPFS  REG  PB   FS   VIN sky130_fd_pr__pfet_g5v0d10v5 w=2   l=4 ad=0.58  as=0.58  pd=4.58   ps=4.58
+XNFS  REG  IB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=4 ad=0.29  as=0.29  pd=2.58   ps=2.58
+
+* hold, 0.5 uA against the 0.25 uA sink
+XNFB  REGB REG  VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
+XPFB  REGB PB   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=2   l=4 ad=0.58  as=0.58  pd=4.58   ps=4.58
+XPFL  FH   PB   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=2   l=4 ad=0.58  as=0.58  pd=4.58   ps=4.58
+XPFH  REG  REGB FH   VIN sky130_fd_pr__pfet_g5v0d10v5 w=1   l=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
+
+* reset while locked
+* PB carries nothing then, so XPFK holds REGB high and the hold is off at
+* the release
+XNFR  REG  LOCK VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
+XPFK  REGB LOCKB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1   l=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
 .ends error_amp

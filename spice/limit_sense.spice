@@ -1,7 +1,7 @@
 * ============================================================================
 * limit_sense.spice : replica matching, current comparator and clamp
 * ============================================================================
-.subckt limit_sense VIN VSS VOUT RDRAIN IREF GATE IB LOCK LOCKB
+.subckt limit_sense VIN VSS VOUT RDRAIN IREF GATE IB LOCK LOCKB REG
 
 * bias
 XND   IB   IB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=4  l=4  ad=1.16 as=1.16 pd=8.58  ps=8.58
@@ -65,8 +65,11 @@ XRC   CMP  VR   VSS sky130_fd_pr__res_high_po w=1 l=30
 * comparator, 25 nA, the same current density as XNR
 * its gm of 0.5 uS sets the limit loop crossover with XCM; it turns on
 * exponentially with overdrive, so a short is still caught at once
-XNC   CLG  CMP  VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1  l=4  ad=0.29 as=0.29 pd=2.58  ps=2.58
+XNC   CLGC CMP  VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1  l=4  ad=0.29 as=0.29 pd=2.58  ps=2.58
 XPL   CLG  PB   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58  ps=1.58
+
+* comparator current probe, 0 V in operation
+VPC   CLG  CLGC 0
 
 * Miller capacitor across the clamp, the limit loop's integrator
 * the nulling resistor puts the zero just above the crossover
@@ -77,10 +80,14 @@ XRN   CMX  CLG  VSS sky130_fd_pr__res_high_po w=0.35 l=50
 * XCM drags CLG down with any fast fall of the gate, and a fall from VIN
 * turns the clamp on, which then holds the gate while 25 nA recharges XCM.
 * XPK holds CLG at VIN only while the pass carries under about 250 uA
-* (XPGS, a thousandth of the pass, against 0.25 uA) and VOUT is up, so it
-* never acts in limit, at start-up or in a short.
+* (XPGS, a thousandth of the pass, against 0.25 uA), VOUT is up, and FB
+* has reached VREF since the last release (REG), so it never acts in limit,
+* at start-up, in a short or while a charged output recovers from a
+* brown-out. The VOUT term drops it within a fraction of a microsecond of a
+* hard short from no load, before the gate can fall.
 XPGS  KG   GATE VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=4  l=1  ad=1.16 as=1.16 pd=8.58  ps=8.58
-XNKE  KG   VOUT KS   VSS sky130_fd_pr__nfet_g5v0d10v5 w=2  l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58
+XNKE  KG   VOUT KR   VSS sky130_fd_pr__nfet_g5v0d10v5 w=2  l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58
+XNKR  KR   REG  KS   VSS sky130_fd_pr__nfet_g5v0d10v5 w=2  l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58
 XNKS  KS   IB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1  l=4  ad=0.29 as=0.29 pd=2.58  ps=2.58
 XPK   CLG  KG   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=2  l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58
 

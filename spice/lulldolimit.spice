@@ -5,11 +5,11 @@
 
 * blocks
 XBIAS VINA VSS IBIAS IB_EA IB_LB IB_LS IB_UV bias
-XEA   VINA VSS VREF FBA GEA IB_EA VOUT GATE LOCK error_amp
+XEA   VINA VSS VREF FBA GEA IB_EA VOUT GATE LOCK LOCKB REG error_amp
 XDIV  VOUT FB VSS divider
 XPASS VINP GATE VOUTP RDP pass_array
 XLB   VINA VSS VREF REXT IB_LB IRB limit_buffer
-XLS   VINA VSS VOUTP RDRAIN IREF GLS IB_LS LOCK LOCKB limit_sense
+XLS   VINA VSS VOUTP RDRAIN IREF GLS IB_LS LOCK LOCKB REG limit_sense
 XUV   VINA VSS VREF IB_UV LOCK LOCKB uvlo
 
 * loop probes, 0 V and 0 A in operation

@@ -115,6 +115,13 @@ XNR   LOCK RUN  SR   VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=1  ad=0.58  as=0.
 XNV   SR   VREF SQ   VSS sky130_fd_pr__nfet_g5v0d10v5 w=4    l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
 XNQ   SQ   IB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=16   l=4  ad=4.64  as=4.64  pd=32.58 ps=32.58
 
+* lock pull-up while the comparator trips
+* On a fast fall to about 1 V, XCL drags LOCK below VSS faster than the
+* stack above can raise it, so the lock never asserted, the error amplifier
+* held the gate low, and the pass drew 86 mA (ss_cold) as VIN came back.
+* XPUR lifts LOCK with VIN once RUN is low and is off while released.
+XPUR  LOCK  RUN  VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4  ad=0.12  as=0.12  pd=1.42  ps=1.42
+
 * LOCKB for the keeper
 XPI   LOCKB LOCK VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1    l=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XNI   LOCKB LOCK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=1  ad=0.29  as=0.29  pd=2.58  ps=2.58

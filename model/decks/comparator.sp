@@ -9,7 +9,7 @@ IBS   0 ibias {ibias}
 RIBS  ibias 0 100Meg
 
 XBIAS vina 0 ibias ibea iblb ibls ibuv bias
-XLS   vina 0 vout rdrain iref gate ibls lock vina limit_sense
+XLS   vina 0 vout rdrain iref gate ibls lock vina 0 limit_sense
 RVINA vin vina 2
 VIBEA ibea 0 0.9
 VIBLB iblb 0 0.9

@@ -114,3 +114,15 @@ application: build/pass_array.gds
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Heat in a short, outside CI
+# ----------------------------------------------------------------------------
+
+# The limit runs on the schematic at tt in plain ngspice, first as it is and
+# then for each I_REXT with the replica current raised by its warmer site.
+# A shift beyond 0.5% fails and lists matched replica sites.
+.PHONY: heat
+
+heat:
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) scripts/heat.py --out build/heat

@@ -3,11 +3,12 @@
 # ============================================================================
 """The limit of the regulator, built up from block testbench figures.
 
-    I_LIM = N / (1 + e_rep) * (G_REF * (1 + e_ref) * I_IREF + I_cmp)
+    I_LIM = N / ((1 + e_rep) * (1 + e_heat)) * (G_REF * (1 + e_ref) * I_IREF + I_cmp)
     I_IREF = G_RET * (1 + e_ret) * (V_pin / R_EXT + I_floor)
 
 N = 250 is the array ratio, G_RET = 1/2 the return mirror (P4 to P5) and
-G_REF = 94/4 the reference mirror, so N * G_RET * G_REF = 2937.5.
+G_REF = 94/4 the reference mirror, so N * G_RET * G_REF = 2937.5. The heat
+term e_heat is zero in every testbench, which are all isothermal.
 """
 
 import math
@@ -17,6 +18,9 @@ from pathlib import Path
 N = 250
 G_RET = 0.5
 G_REF = 94 / 4
+
+# replica's extra current from its warmer site in a short at tt, by I_REXT in uA (datasheet, section 8.1)
+HEAT_ERROR = {0: 1.08e-3, 5: 1.64e-3, 10: 1.40e-3, 15: 0.95e-3, 20: 0.40e-3}
 
 # ----------------------------------------------------------------------------
 # Parameter file
@@ -104,6 +108,7 @@ def terms(table):
         "reference_error": reference_error(table),
         "comparator_a": comparator_current(table),
         "replica_error": replica_error(table),
+        "heat_error": 0.0,
     }
 
 
@@ -116,7 +121,7 @@ def limit(t):
     follower = (t["vref_v"] + t["pin_offset_v"]) / t["rext_ohm"] + t["floor_a"]
     iref = G_RET * (1 + t["return_error"]) * follower
     replica = G_REF * (1 + t["reference_error"]) * iref + t["comparator_a"]
-    return N / (1 + t["replica_error"]) * replica
+    return N / ((1 + t["replica_error"]) * (1 + t["heat_error"])) * replica
 
 
 def ideal_limit(rext_ohm, vref_v=1.25, floor_a=1e-6):

@@ -568,6 +568,105 @@ match against spice/pass_array.spice, 600 extracted transistors with
 within 1e-7% of pass / 250 at four corners (replica_ratio, limit 0.5%), and
 an area of 17255 um2.
 
+8.1 Heat in a short
+-------------------------------------------------------------------------------
+
+In a short the pass units dissipate VIN x I_LIM, 0.35 W at 5.5 V and I_REXT
+20 uA, and the centre of the array runs warmest. The replica units sit beside
+the centre, so they run warmer than the pass units' mean, and their larger
+current lowers the limit. At the typical corner they run 1.23 K above the pass
+units' mean at 0.35 W, which lowers the limit by 0.04%. The largest shift over
+I_REXT is 0.16% at 5 uA. Both are well inside 0.5%, the shift above which the
+replica units would move away from the centre, so they stay where they are.
+
+The temperature difference is an estimate computed by scripts/heat.py from
+the site map of layout/pass_array.tcl. Every unit heats its own channel
+(1 by 8 um) uniformly on the top face of a silicon die 300 um thick, with a
+conductivity of 148 W/(m K), its back held at ambient and the rest of its top
+adiabatic. The rise at each channel's centre is the sum over all units of the
+closed-form solution for a heated rectangle on a half space, with images of
+alternating sign below the die holding the back at ambient. Each pass unit
+dissipates its share of the short current times the pass V_SD, and each
+replica unit its own current times the replica V_SD, all read from the first
+limit run below. The dummies dissipate nothing, and the two core dummies next
+to the replica units lower their rise. A die of full wafer thickness (725 um)
+changes the difference by less than 0.005 K, because the array is smaller than
+the die is thick. The absolute rise (8.7 K for the pass units' mean at
+0.35 W) leaves out the package and is not used.
+
+The shift of the limit is simulated in three steps. benches/limit_heat.sp,
+a copy of the limit bench with its steps of I_REXT, first runs as it stands and
+gives the short current, VSG, the replica V_SD and the pass V_SD at the end
+of each step. benches/unit_heat.sp then biases one replica unit at that VSG
+and replica V_SD, at 27 C and at 27 C plus the difference, and the ratio of
+its two currents is the replica gain. Last, the limit bench runs again with a
+current-controlled source that adds the gain less one times the replica
+current into RDRAIN, so that the comparator sees the warm replica current
+while the replica units keep their bias. The current is scaled because the
+kit's device is a subcircuit and ngspice's BSIM4 takes no temperature offset
+on one instance. Both limit runs use Gear integration, because trapezoidal
+integration rings on the 10 us steps of the plateaus by as much as the shift
+being read. Their limits therefore differ slightly from those of the limit
+bench.
+
+The next table gives the results of `make heat` (2026-12-24, work tree at
+commit b048ff6, 56 s), run in plain ngspice with the kit's tt library on the
+schematic of every block, at 27 C ambient, VIN 5.5 V and one thread.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 20 18 16 18
+
+   * - I_REXT (uA)
+     - Power (W)
+     - Replica above pass mean (K)
+     - Replica gain less one (ppm)
+     - Limit (mA)
+     - Shift of the limit (%)
+   * - 0
+     - 0.019
+     - 0.07
+     - 1084
+     - 3.513
+     - -0.107
+   * - 5
+     - 0.103
+     - 0.36
+     - 1640
+     - 18.751
+     - -0.162
+   * - 10
+     - 0.186
+     - 0.65
+     - 1396
+     - 33.839
+     - -0.138
+   * - 15
+     - 0.269
+     - 0.94
+     - 946
+     - 48.859
+     - -0.094
+   * - 20
+     - 0.351
+     - 1.23
+     - 395
+     - 63.840
+     - -0.039
+
+The replica unit's current rises by 1.6% per kelvin at the open pin's bias
+(VSG 1.16 V) and by 0.032% per kelvin at 20 uA (VSG 1.85 V), where the bias
+nears the unit's zero-temperature-coefficient point. The shift is therefore
+largest at low I_REXT, where the heat is small. model/limit.py carries the
+replica gain of the table as the heat term e_heat, which divides the limit
+beside e_rep and is zero in every testbench of section 7, all of which are
+isothermal.
+
+These figures hold at tt and 27 C. Silicon's conductivity falls to about
+100 W/(m K) at 125 C, which raises the difference in proportion, and the
+unit's temperature coefficient differs at the other corners. Neither case
+has been run.
+
 9 Verification
 ===============================================================================
 

@@ -1,7 +1,7 @@
 * ============================================================================
 * error_amp.spice : Miller two-stage error amplifier
 * ============================================================================
-.subckt error_amp VIN VSS VREF FB GATE IB VOUT GSENSE LOCK LOCKB REG
+.subckt error_amp VIN VSS VREF FB GATE IB VOUT GSENSE LOCK REG
 
 * bias diode, 1 uA from the bias block
 XND   IB   IB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=4  l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58
@@ -78,25 +78,22 @@ XNL   IB   LOCK VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2   l=1 ad=0.58  as=0.58
 * Regulation flag
 * ----------------------------------------------------------------------------
 
-* REG is set when FB first reaches VREF after a release and is held until
-* the next lockout. It enables the clamp keeper in limit_sense, which must
-* stay off while the output recharges, whatever charge it kept.
+* REG rises once FB reaches VREF after a release and enables the clamp
+* keeper in limit_sense, which must stay off while the output recharges,
+* whatever charge it kept. It is a memory of about 100 us on XCF rather
+* than a latch, so that FB below VREF through a load step keeps it high,
+* a long limit or dropout lets it fall, and every operating point has one
+* solution.
 * set: a sixth of XP2, which turns on only once N1 leaves VIN
 * XPFS caps it at 0.5 uA and carries nothing until the bias is up, so N1
-* left anywhere by the lockout cannot set REG at the release
-XPF   FS   N1   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=2   l=1 ad=0.58  as=0.58  pd=4.58   ps=4.58
-XPFS  REG  PB   FS   VIN sky130_fd_pr__pfet_g5v0d10v5 w=2   l=4 ad=0.58  as=0.58  pd=4.58   ps=4.58
-XNFS  REG  IB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=4 ad=0.29  as=0.29  pd=2.58   ps=2.58
+* left anywhere by the lockout cannot raise REG at the release
+XPF   FS   N1   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=2   l=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+XPFS  REG  PB   FS   VIN sky130_fd_pr__pfet_g5v0d10v5 w=2   l=4  ad=0.58  as=0.58  pd=4.58   ps=4.58
 
-* hold, 0.5 uA against the 0.25 uA sink
-XNFB  REGB REG  VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
-XPFB  REGB PB   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=2   l=4 ad=0.58  as=0.58  pd=4.58   ps=4.58
-XPFL  FH   PB   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=2   l=4 ad=0.58  as=0.58  pd=4.58   ps=4.58
-XPFH  REG  REGB FH   VIN sky130_fd_pr__pfet_g5v0d10v5 w=1   l=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
+* hold, 1.8 pF against 50 nA
+XCF   REG  VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XNFS  REG  IB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=20 ad=0.29  as=0.29  pd=2.58   ps=2.58
 
 * reset while locked
-* PB carries nothing then, so XPFK holds REGB high and the hold is off at
-* the release
-XNFR  REG  LOCK VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
-XPFK  REGB LOCKB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1   l=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
+XNFR  REG  LOCK VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
 .ends error_amp

@@ -81,7 +81,8 @@ XRN   CMX  CLG  VSS sky130_fd_pr__res_high_po w=0.35 l=50
 * turns the clamp on, which then holds the gate while 25 nA recharges XCM.
 * XPK holds CLG at VIN only while the pass carries under about 250 uA
 * (XPGS, a thousandth of the pass, against 0.25 uA), VOUT is up, and FB
-* has reached VREF since the last release (REG), so it never acts in limit,
+* has reached VREF since the release (REG, held about 100 us after FB last
+* sat at VREF), so it never acts in limit,
 * at start-up, in a short or while a charged output recovers from a
 * brown-out. The VOUT term drops it within a fraction of a microsecond of a
 * hard short from no load, before the gate can fall.

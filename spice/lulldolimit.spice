@@ -5,7 +5,7 @@
 
 * blocks
 XBIAS VINA VSS IBIAS IB_EA IB_LB IB_LS IB_UV bias
-XEA   VINA VSS VREF FBA GEA IB_EA VOUT GATE LOCK LOCKB REG error_amp
+XEA   VINA VSS VREF FBA GEA IB_EA VOUT GATE LOCK REG error_amp
 XDIV  VOUT FB VSS divider
 XPASS VINP GATE VOUTP RDP pass_array
 XLB   VINA VSS VREF REXT IB_LB IRB limit_buffer

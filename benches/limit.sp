@@ -25,6 +25,10 @@ RESR  vout vesr 20m
 
 .control
 save i(vhold) v(rext) v(xdut.xls.cmp) v(xdut.gate)
+
+* Gear, because trapezoidal integration left a ringing of 0.15% peak to
+* peak in the short current at the end of the 5 uA plateau
+option method=gear
 tran 1u 1000u 0 10u
 
 * I_REXT 0 to 20 uA in 5 uA steps, 0 being the open pin, each read at the

@@ -435,7 +435,7 @@ block testbench at the same corner.
 
 .. code-block:: text
 
-    I_LIM  = N / (1 + e_rep) x (G_REF x (1 + e_ref) x I_IREF + I_cmp)
+    I_LIM  = N / ((1 + e_rep) x (1 + e_heat)) x (G_REF x (1 + e_ref) x I_IREF + I_cmp)
     I_IREF = G_RET x (1 + e_ret) x (V_pin / R_EXT + I_floor)
 
 N = 250, G_RET = 1/2 and G_REF = 94/4. The next table names the terms and
@@ -470,6 +470,10 @@ bench (model/bench.py), with the extracted pass array.
      - replica current against pass / 250 at the drain voltage that the
        matching floor leaves with VOUT at 0 V
      - array.sp (extracted pass_array)
+   * - e_heat
+     - replica current against the pass units' from the replicas' higher
+       temperature in a short (section 8.1), zero in every testbench
+     - limit_heat.sp and unit_heat.sp (make heat, schematic, tt)
 
 The same command simulates the whole regulator's limit at I_REXT 15 uA
 (whole.sp) and prints isc_error_pct, the model against the transistors, for
@@ -591,7 +595,8 @@ replica unit its own current times the replica V_SD, all read from the first
 limit run below. The dummies dissipate nothing, and the two core dummies next
 to the replica units lower their rise. A die of full wafer thickness (725 um)
 changes the difference by less than 0.005 K, because the array is smaller than
-the die is thick. The absolute rise (8.7 K for the pass units' mean at
+the die is thick. The architecture (section 10.1) quoted 2.4 to 4.3 K from two
+hand estimates, and the figure here replaces them. The absolute rise (8.7 K for the pass units' mean at
 0.35 W) leaves out the package and is not used.
 
 The shift of the limit is simulated in three steps. benches/limit_heat.sp,
@@ -604,10 +609,9 @@ current-controlled source that adds the gain less one times the replica
 current into RDRAIN, so that the comparator sees the warm replica current
 while the replica units keep their bias. The current is scaled because the
 kit's device is a subcircuit and ngspice's BSIM4 takes no temperature offset
-on one instance. Both limit runs use Gear integration, because trapezoidal
-integration rings on the 10 us steps of the plateaus by as much as the shift
-being read. Their limits therefore differ slightly from those of the limit
-bench.
+on one instance. Both limit runs use Gear integration, as the limit bench now does, because
+trapezoidal integration rang on the 10 us steps of the plateaus by as much
+as the shift being read.
 
 The next table gives the results of `make heat` (2026-12-24, work tree at
 commit b048ff6, 56 s), run in plain ngspice with the kit's tt library on the

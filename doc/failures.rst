@@ -341,6 +341,45 @@ directly, so a mirror without headroom leaves RUN at the tail, and the
 second stage is gone. LOCK now follows VIN from 0.9 V at every corner, and
 the lockout releases at 3.28 to 3.30 V on the sweep.
 
+6.10 Restart with a charged output
+----------------------------------
+
+VIN at the corner's supply dipped below the lockout's falling threshold for
+100 us at 1 mA (3.3 kOhm and 1 uF) and returned in 10 us. The output kept
+most of its charge, so at the release the clamp keeper, enabled by VOUT
+above one NMOS threshold, held the clamp gate at VIN while the error
+amplifier pulled the pass gate down, and the supply current overshot the
+limit until the clamp's integrator caught it: 83.0 mA at ss_cold after a dip
+to 2.6 V and 81.1 mA after a dip to 2.0 V, against a limit of 63.6 mA there
+(restart, schematic, before the fix). A start from an empty output stayed at
+or below the limit.
+
+The keeper is now also gated by a regulation flag (REG, a latch in
+error_amp), which is set when FB first reaches VREF after a release and is
+cleared by the lockout. The start keeper's hand-over at about 250 uA is
+unchanged, so after every release the current rises to the limit from below
+whatever the output's charge. The restart bench (own row restart_peak,
+at most 80 mA) gives 62.9 mA at tt and 56.7 mA at ss_cold, the highest of
+four dips to 2.6, 2.0, 1.0 and 0 V (schematic). The VOUT term was first
+replaced by REG and was put back in series after the review of the change
+(the design review, section 7), because it drops the keeper within a
+fraction of a microsecond of a hard short from no load.
+
+6.11 Lock lost on a fast fall to 1 V
+------------------------------------
+
+The restart bench's dip to 1.0 V drew 86.0 mA at ss_cold and 59.7 mA at tt
+while VIN came back, before the lockout's release. LOCK had been at VSS
+in regulation, and on the 10 us fall the 0.4 pF from VIN to LOCK of 6.8
+dragged it to -0.37 V faster than the pull-up stack could raise it once
+the comparator tripped at 2.75 V. The lock never asserted, the error
+amplifier kept the gate at 0 V, and the pass conducted fully as soon as VIN
+rose above VOUT. A short PMOS from VIN to LOCK with its gate on RUN (XPUR)
+now lifts LOCK with VIN once the comparator trips and is off while
+released. LOCK follows VIN down to 1.0 V and the pass stays off on the
+return, and the largest current after the dip is the restart's own 38.5 mA
+(ss_cold, schematic).
+
 7 Benches
 ===============================================================================
 

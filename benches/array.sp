@@ -13,7 +13,8 @@ VGLS  glow  0 {vdd - vsg_low}
 VGHS  ghigh 0 {vdd - vsg_high}
 VNEAR near  0 {vdd - vds_low}
 
-* pass drains and replica drains on separate sources at the same voltage
+* pass drains and replica drains on separate sources at the same voltage,
+* the VSENSE tap on the pass drains
 VP1 p1 0 0
 VR1 r1 0 0
 VP2 p2 0 0
@@ -23,10 +24,10 @@ VR3 r3 near 0
 VP4 p4 near 0
 VR4 r4 near 0
 
-X1 vin glow  p1 r1 pass_array
-X2 vin ghigh p2 r2 pass_array
-X3 vin glow  p3 r3 pass_array
-X4 vin ghigh p4 r4 pass_array
+X1 vin glow  p1 r1 p1 pass_array
+X2 vin ghigh p2 r2 p2 pass_array
+X3 vin glow  p3 r3 p3 pass_array
+X4 vin ghigh p4 r4 p4 pass_array
 
 .control
 save i(vp1) i(vr1) i(vp2) i(vr2) i(vp3) i(vr3) i(vp4) i(vr4)

@@ -5,7 +5,7 @@
 * 60 uA a unit. Its gate voltage spreads over mismatch samples as one unit's
 * over sqrt(502) only if the pass instance's draw is sized for its whole area.
 VSPREAD  vspread 0 {vdd}
-XSPREAD  vspread dpass dpass dpass pass_array
+XSPREAD  vspread dpass dpass dpass dpass pass_array
 IPASS    dpass 0 30.12m
 XUNIT    dunit dunit vspread vspread sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 IUNIT    dunit 0 60u

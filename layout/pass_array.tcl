@@ -54,6 +54,26 @@ proc cut {layer x1 y1 x2 y2} {
     erase $layer
 }
 
+# Cut rules of the kit's GDS output, as border, size and spacing.  Every via
+# is drawn through this procedure, so its cuts are counted by net and level.
+array set cut_rule {
+    via1 {11  30  34}
+    via2 { 8  40  40}
+    via3 {12  40  40}
+    via4 {38 160 160}
+}
+
+proc via {net layer x1 y1 x2 y2} {
+    global cut_rule cuts arrays
+    rect $layer $x1 $y1 $x2 $y2
+    lassign $cut_rule($layer) border size space
+    set across [expr {(abs($x2 - $x1) - 2 * $border + $space) / ($size + $space)}]
+    set along  [expr {(abs($y2 - $y1) - 2 * $border + $space) / ($size + $space)}]
+    incr cuts($net,$layer) [expr {$across * $along}]
+    incr cuts(all,$layer)  [expr {$across * $along}]
+    incr arrays($net,$layer)
+}
+
 proc site {row column} {
     global map rows
     return [string index [lindex $map [expr {$rows - 1 - $row}]] $column]
@@ -85,7 +105,8 @@ for {set row 0} {$row < $rows} {incr row} {
         rect metal1 [expr {$x + 100}] [expr {$y - 788}] [expr {$x + 158}] [expr {$y + 788}]
 
         # source to the VIN strap
-        rect via1 [expr {$x - 158}] [expr {$y + 80}] [expr {$x - 100}] [expr {$y + 740}]
+        set source_net [expr {[site $row $column] eq "D" ? "dummy" : "VIN"}]
+        via $source_net via1 [expr {$x - 158}] [expr {$y + 80}] [expr {$x - 100}] [expr {$y + 740}]
 
         if {[site $row $column] eq "D"} {
             # dummy: gate, source and drain in one piece of metal1
@@ -96,12 +117,12 @@ for {set row 0} {$row < $rows} {incr row} {
         # gate contacts at both ends, up to the gate lines
         foreach side {1 -1} {
             rect metal1 [expr {$x - 96}] [expr {$y + $side * 841}] [expr {$x + 96}] [expr {$y + $side * 924}]
-            rect via1   [expr {$x - 60}] [expr {$y + $side * 856}] [expr {$x + 60}] [expr {$y + $side * 912}]
+            via GATE via1 [expr {$x - 60}] [expr {$y + $side * 856}] [expr {$x + 60}] [expr {$y + $side * 912}]
         }
 
         # pass drain to the VOUT strap; the replica's drain is taken below
         if {[site $row $column] eq "P"} {
-            rect via1 [expr {$x + 100}] [expr {$y - 740}] [expr {$x + 158}] [expr {$y - 80}]
+            via VOUT via1 [expr {$x + 100}] [expr {$y - 740}] [expr {$x + 158}] [expr {$y - 80}]
         }
     }
 }
@@ -139,7 +160,7 @@ for {set row 0} {$row < $rows - 1} {incr row} {
     rect metal2 [expr {[unit_x 0] - 160}] [expr {$y + 841}] [expr {[unit_x [expr {$columns - 1}]] + 160}] [expr {$y + 1079}]
     foreach column [list 0 [expr {$columns - 1}]] {
         set x [unit_x $column]
-        rect via2 [expr {$x - 120}] [expr {$y + 860}] [expr {$x + 120}] [expr {$y + 1060}]
+        via GATE via2 [expr {$x - 120}] [expr {$y + 860}] [expr {$x + 120}] [expr {$y + 1060}]
     }
 }
 
@@ -166,8 +187,8 @@ for {set row 0} {$row < $rows} {incr row} {
         set island_right [expr {max($x + 168, $track_x + 60)}]
         cut metal2 [expr {$island_left - 60}] [expr {$y - 780}] [expr {$island_right + 60}] [expr {$y - 40}]
         rect metal2 $island_left [expr {$y - 780}] $island_right [expr {$y - 40}]
-        rect via1 [expr {$x + 100}] [expr {$y - 740}] [expr {$x + 158}] [expr {$y - 80}]
-        rect via2 [expr {$track_x - 35}] [expr {$y - 720}] [expr {$track_x + 35}] [expr {$y - 100}]
+        via RDRAIN via1 [expr {$x + 100}] [expr {$y - 740}] [expr {$x + 158}] [expr {$y - 80}]
+        via RDRAIN via2 [expr {$track_x - 35}] [expr {$y - 720}] [expr {$track_x + 35}] [expr {$y - 100}]
         set track_bottom [expr {min($track_bottom, $y - 780)}]
         lappend islands [list $row $island_left]
     }
@@ -205,12 +226,12 @@ for {set column 1} {$column < $columns - 1} {incr column} {
     for {set row 0} {$row < $rows} {incr row} {
         set y [unit_y $row]
         if {$column % 2 == 1} {
-            rect via2 [expr {$x - 140}] [expr {$y + 100}] [expr {$x + 140}] [expr {$y + 720}]
+            via VIN via2 [expr {$x - 140}] [expr {$y + 100}] [expr {$x + 140}] [expr {$y + 720}]
             if {($row + $stripe) % 2 == 0} {
                 cut  metal4 [expr {$x - 220}] [expr {$y - 20}] [expr {$x + 220}] [expr {$y + 840}]
                 rect metal4 [expr {$x - 140}] [expr {$y + 60}] [expr {$x + 140}] [expr {$y + 760}]
-                rect via3   [expr {$x - 120}] [expr {$y + 100}] [expr {$x + 120}] [expr {$y + 720}]
-                rect via4   [expr {$x - 120}] [expr {$y + 120}] [expr {$x + 120}] [expr {$y + 700}]
+                via VIN via3 [expr {$x - 120}] [expr {$y + 100}] [expr {$x + 120}] [expr {$y + 720}]
+                via VIN via4 [expr {$x - 120}] [expr {$y + 120}] [expr {$x + 120}] [expr {$y + 700}]
             }
         } elseif {$row > 0 && $row < $rows - 1} {
             set via_right [expr {$x + 140}]
@@ -220,11 +241,28 @@ for {set column 1} {$column < $columns - 1} {incr column} {
                     set via_right [expr {[lindex $island 1] - 90}]
                 }
             }
-            rect via2 [expr {$x - 140}] [expr {$y - 720}] $via_right [expr {$y - 100}]
-            rect via3 [expr {$x - 140}] [expr {$y - 720}] $via_right [expr {$y - 100}]
+            via VOUT via2 [expr {$x - 140}] [expr {$y - 720}] $via_right [expr {$y - 100}]
+            via VOUT via3 [expr {$x - 140}] [expr {$y - 720}] $via_right [expr {$y - 100}]
         }
     }
 }
+
+# ----------------------------------------------------------------------------
+# Kelvin sense tap
+# ----------------------------------------------------------------------------
+
+# VSENSE rises on its own metal3 track in the gap left of the centre column
+# and meets that column's VOUT stripe once, at mid-height, so it reads the
+# drain network at the centroid and carries no load current.  The LVS check
+# allows no 0 V source in the schematic, so VSENSE cannot be the VOUT net
+# itself.  The stub's last 0.4 um is a one-square metal3 resistor instead,
+# which the schematic holds as RTAP.
+set tap_x [expr {[unit_x [expr {$centre_column - 1}]] + 280}]
+set tap_y [expr {([unit_y [expr {$rows / 2 - 1}]] + [unit_y [expr {$rows / 2}]]) / 2}]
+set stripe_left [expr {[unit_x $centre_column] - 160}]
+rect metal3  [expr {$tap_x - 40}] [expr {$tap_y - 40}] [unit_x $centre_column] [expr {$tap_y + 40}]
+rect rmetal3 [expr {$tap_x + 40}] [expr {$tap_y - 40}] $stripe_left [expr {$tap_y + 40}]
+rect metal3  [expr {$tap_x - 40}] [expr {$tap_y - 40}] [expr {$tap_x + 40}] [expr {$ring_top + 400}]
 
 # ----------------------------------------------------------------------------
 # Well and tap ring
@@ -270,7 +308,7 @@ foreach column {9 19} {
 for {set row 0} {$row < $rows} {incr row} {
     set y [unit_y $row]
     foreach x [list $ring_left [expr {$ring_right - $ring_width}]] {
-        rect via1 $x [expr {$y + 100}] [expr {$x + $ring_width}] [expr {$y + 720}]
+        via ring via1 $x [expr {$y + 100}] [expr {$x + $ring_width}] [expr {$y + 720}]
     }
 }
 
@@ -284,17 +322,44 @@ proc port_label {name layer x1 y1 x2 y2 index} {
     port make $index
 }
 
+# VIN and VOUT take the whole top and bottom edge of their plates, so a
+# route onto them can carry the 110 mA of a short.
 set middle_y [expr {([unit_y 0] + [unit_y [expr {$rows - 1}]]) / 2}]
-port_label VIN    metal5 $core_left [expr {$plate_top - 400}] [expr {$core_left + 400}] $plate_top 1
+port_label VIN    metal5 $core_left [expr {$plate_top - 400}] $core_right $plate_top 1
 port_label GATE   metal3 [expr {[unit_x 0] - 160}] $middle_y [expr {[unit_x 0] + 160}] [expr {$middle_y + 200}] 2
-port_label VOUT   metal4 $core_left $plate_bottom [expr {$core_left + 400}] [expr {$plate_bottom + 400}] 3
+port_label VOUT   metal4 $core_left $plate_bottom $core_right [expr {$plate_bottom + 400}] 3
 port_label RDRAIN metal3 [expr {$track_x - 40}] [expr {$ring_top + 300}] [expr {$track_x + 40}] [expr {$ring_top + 400}] 4
+port_label VSENSE metal3 [expr {$tap_x - 40}] [expr {$ring_top + 300}] [expr {$tap_x + 40}] [expr {$ring_top + 400}] 5
+
+# ----------------------------------------------------------------------------
+# Via counts
+# ----------------------------------------------------------------------------
+
+# The cuts that Magic writes are counted over the whole cell and must equal
+# the sum over every drawn via, or the count by net would be wrong.
+select top cell
+foreach layer {via1 via2 via3 via4} {
+    feedback clear
+    box values [expr {$ring_left - 400}] [expr {$ring_bottom - 400}] [expr {$ring_right + 400}] [expr {$ring_top + 800}]
+    cif see [string toupper $layer]
+    set written [feedback count]
+    if {$written != $cuts(all,$layer)} {
+        error "$layer: $written cuts written, $cuts(all,$layer) drawn"
+    }
+}
+feedback clear
+
+foreach net {VIN VOUT GATE RDRAIN} {
+    foreach layer {via1 via2 via3 via4} {
+        if {![info exists cuts($net,$layer)]} { continue }
+        puts [format "vias %-6s %s %5d cuts in %3d arrays" $net $layer $cuts($net,$layer) $arrays($net,$layer)]
+    }
+}
 
 # ----------------------------------------------------------------------------
 # Output
 # ----------------------------------------------------------------------------
 
-select top cell
 file mkdir build
 gds write build/pass_array.gds
 quit -noprompt

@@ -106,8 +106,8 @@ def write_run(folder, post, cells):
     (folder / "cells.spice").write_text(cells)
 
 
-SCHEMATIC_CELLS = "* bias\n* pass_array\n.subckt pass_array VIN GATE VOUT RDRAIN\n"
-EXTRACTED_CELLS = "* pass_array, extracted by Magic\n.subckt pass_array VIN GATE VOUT RDRAIN\n"
+SCHEMATIC_CELLS = "* bias\n* pass_array\n.subckt pass_array VIN GATE VOUT RDRAIN VSENSE\n"
+EXTRACTED_CELLS = "* pass_array, extracted by Magic\n.subckt pass_array VIN GATE VOUT RDRAIN VSENSE\n"
 
 
 def test_run_read_with_its_source(tmp_path):

@@ -4,9 +4,9 @@
 .include values.spice
 
 VIN   vin  0 {vdd}
-RVINP vin vinp 0.15
+RVINP vin vinp 0.028
 VGATE gate 0 {vdd - 1.7}
-XPASS vinp gate vpass vrep pass_array
+XPASS vinp gate vpass vrep vpass pass_array
 
 * pass drain on the shorted output, replica drain at the matching floor
 VPASS vpass 0 {vpass}

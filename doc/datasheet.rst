@@ -556,17 +556,131 @@ LEF current densities, scaled from 90 C to 125 C by Black's equation (a
 factor of 0.28), so the 110 mA of a short crosses the metal5 plate at
 1.4 mA/um and the metal4 plate at 1.75 mA/um against 2.85 and 1.9 mA/um.
 The gate runs as a grid of metal2 lines between the rows, joined by metal3
-spines at both sides. RDRAIN leaves on its own metal3 track between the two
-centre columns.
+spines at both sides. RDRAIN and VSENSE leave on metal3 tracks of their own
+in the two gaps beside the centre column. The picture is the drawn layout
+(build/pass_array.gds), made by `make layout` with layout/picture.py, and
+shows the two tracks leaving at the top.
 
 .. image:: pass_array_layout.png
 
-The drawn array is signed off alone by `signoff run signoff/pass_array.toml`:
-zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS
-match against spice/pass_array.spice, 600 extracted transistors with
-0.87 pF from GATE to VIN and 0.56 pF from GATE to VOUT, the replica ratio
-within 1e-7% of pass / 250 at four corners (replica_ratio, limit 0.5%), and
-an area of 17255 um2.
+8.1 Pins and sense tap
+-------------------------------------------------------------------------------
+
+The array has five pins, and the next table gives their places.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Pin
+     - Layer
+     - Place and size
+   * - VIN
+     - metal5
+     - the whole top edge of the VIN plate, 78.4 by 2 um
+   * - VOUT
+     - metal4
+     - the whole bottom edge of the VOUT plate, 78.4 by 2 um
+   * - GATE
+     - metal3
+     - the left gate spine at mid-height, 1.6 by 1 um
+   * - RDRAIN
+     - metal3
+     - the top end of the RDRAIN track, 0.4 by 0.5 um
+   * - VSENSE
+     - metal3
+     - the top end of the VSENSE track, 0.4 by 0.5 um, 2.8 um left of RDRAIN
+
+A route onto the VIN or VOUT pin takes the 110 mA of a short along its whole
+edge, at 1.4 mA/um.
+
+The matching loop holds RDRAIN at VSENSE, a Kelvin tap at the pass drains'
+centroid. The VSENSE track meets the VOUT stripe of the centre column once,
+at the array's mid-height, and carries no load current. The LVS check takes
+no ideal element in a schematic, so VSENSE cannot be the VOUT net itself.
+The last 0.4 um of the tap's stub is drawn as a metal3 resistor
+(res_generic_m3, one square, 0.047 Ohm), and spice/pass_array.spice holds the
+same resistor from VOUT to VSENSE. LVS thus sees VSENSE as a pin that reaches
+the VOUT net through the tap alone. Where the tap sits is checked by reading
+the drawing.
+
+8.2 Vias and straps
+-------------------------------------------------------------------------------
+
+The layout script counts every via cut by net and level, checks the total of
+each level against the cuts that Magic writes, and prints the counts into
+build/pass_array.magic.log. The next table gives them as cuts in arrays. The
+VIN via1 count covers the 500 pass and 2 replica units, and leaves out the
+dummies and the tap ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Net
+     - via1
+     - via2
+     - via3
+     - via4
+   * - VIN
+     - 5020 in 502
+     - 6720 in 280
+     - 2940 in 140
+     - 280 in 140
+   * - VOUT
+     - 5000 in 500
+     - 6040 in 252
+     - 5278 in 252
+     - none
+   * - GATE
+     - 2008 in 1004
+     - 228 in 38
+     - none
+     - none
+   * - RDRAIN
+     - 20 in 2
+     - 16 in 2
+     - none
+     - none
+
+The extraction holds capacitance only, so the straps' resistance is lumped
+in the top cell as RVINP = 0.028 Ohm and RVOUT = 0.036 Ohm. Both are worked
+out by hand from the drawn widths, lengths and cut counts with the kit's
+typical sheet and cut resistances, and the calculation stands beside the two
+resistors in spice/lulldolimit.spice. Each value runs from the pin to the
+units' mean terminal, which sets the pass device's mean V_SD, for rows of
+equal current and a route over the pin's whole edge. At 30 mA the straps
+drop 0.8 mV on VIN and 1.1 mV on VOUT.
+
+8.3 Sense error
+-------------------------------------------------------------------------------
+
+With RDRAIN at VSENSE, the replica units see about 0.2 mV less V_SD than the
+pass units' mean at 30 mA, by hand. The tap sits 0.74 of a row pitch above
+the height whose potential is the drain network's mean, which makes 0.1 mV,
+and the replicas' sources at the centre sit about 0.07 mV below the mean of
+the pass units' sources.
+
+The replica current flows out through the RDRAIN track, about 96 um of
+0.4 um metal3 (11 Ohm), so the replica drains sit 1.4 mV above the RDRAIN
+pin at 30 mA and 2.9 mV at 63 mA. Neither the extraction nor the top cell
+holds this drop.
+
+8.4 Sign-off
+-------------------------------------------------------------------------------
+
+The drawn array is signed off alone by `signoff run signoff/pass_array.toml`
+on its capacitance-only extraction: zero DRC errors in the kit's KLayout deck
+and Magic's full rules, an LVS match of 600 transistors and the tap resistor
+against spice/pass_array.spice, 0.86 pF from GATE to VIN and 0.56 pF from
+GATE to VOUT, the replica ratio within 1e-7% of pass / 250 at four corners
+(replica_ratio, limit 0.5%), and an area of 17255 um2.
+
+The array's own row, replica_ratio, checks the drawn units' DC ratio only.
+On a capacitance-only extraction it cannot see any strap drop, so it reads
+near zero whatever the straps. The sense point is checked by reading the
+drawing and by LVS, and the strap drop is simulated only through RVINP and
+RVOUT in the top cell.
 
 9 Verification
 ===============================================================================

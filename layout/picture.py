@@ -30,6 +30,10 @@ def main():
     view.load_layout(str(gds), True)
     view.load_layer_props(str(colours))
     view.max_hier()
+
+    # Pin names are left off, because the two tracks that leave at the top
+    # lie 2.8 um apart and their names would overlap at this width.
+    view.set_config("text-visible", "false")
     view.zoom_fit()
     box = view.active_cellview().cell.dbbox()
     height = round(WIDTH * box.height() / box.width())

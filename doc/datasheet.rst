@@ -29,12 +29,16 @@ NMOS follower in deep n-well, and a 1 uA sink keeps the follower on with the
 pin open. A cascoded PMOS mirror returns half the follower current as
 I_REF, and a reference mirror multiplies it by 23.5 onto the comparator node.
 Two replica units at the array's centroid carry 1/250 of the pass current,
-with their drain held at VOUT by a matching loop down to a floor below 1 V.
+with their drain held by a matching loop down to a floor below 1 V at VSENSE,
+a Kelvin tap at the pass drains' centroid that carries no load current.
 When the replica current reaches the mirrored reference, a comparator turns
 on a clamp from VIN to the pass gate, and a Miller capacitor across the clamp
 integrates the error, so the limit has no finite-gain error. Three small
 circuits bring the error amplifier back from its rails within a few
-microseconds after a short or a load release.
+microseconds after a short or a load release. A keeper holds the clamp off
+at light load in regulation, and only there: a flag (REG) from the error
+amplifier enables it once FB has reached VREF after a release, so a restart
+with a charged output also meets the limit from below.
 
 The block diagram shows the signal paths.
 
@@ -48,11 +52,11 @@ The block diagram shows the signal paths.
          │FB     │VREF   │     │ 2 replica units ├─┐    │
       ┌──┴───────┴─┐     │     └─────────────────┘ │    │
       │  divider   │◄────┼─────────────────────────┼────┘
-      └────────────┘     │               RDRAIN    │
+      └────────────┘     │       RDRAIN, VSENSE    │
                          │     ┌───────────────────▼──────────────┐
                          └─────┤ limit_sense: matching loop,      │
                        clamp   │ reference mirror 4:94, CMP,      │
-                               │ comparator, clamp to GATE        │
+                               │ comparator, clamp, keeper on REG │
                                └──────────────▲───────────────────┘
                                               │ IREF
     VREF ──────────────────────┐   ┌──────────┴───────────┐

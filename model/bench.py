@@ -135,8 +135,9 @@ def comparator_bench(folder, header, netlist, iref_a, vgate_v, devices=()):
 
 def array_bench(folder, header, netlist, irep_a, vrdrain_v):
     """Replica error and gm / I where the replica carries irep_a."""
-    # the straps and the 50 mOhm short hold the pass drain at 0.2 Ohm times its current
-    vpass = 0.2 * limit.N * irep_a
+    # RVOUT (36 mOhm) and the 50 mOhm short hold the pass drain at 86 mOhm
+    # times its current
+    vpass = 0.086 * limit.N * irep_a
     run("array.sp", folder, header, netlist, {"vpass": vpass, "vrdrain": vrdrain_v})
     data = np.loadtxt(folder / "array.txt")
     if data.ndim != 2 or data.shape[1] < 4 or len(data) < 10:

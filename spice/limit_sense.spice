@@ -80,15 +80,12 @@ XRN   CMX  CLG  VSS sky130_fd_pr__res_high_po w=0.35 l=50
 * XCM drags CLG down with any fast fall of the gate, and a fall from VIN
 * turns the clamp on, which then holds the gate while 25 nA recharges XCM.
 * XPK holds CLG at VIN only while the pass carries under about 250 uA
-* (XPGS, a thousandth of the pass, against 0.25 uA), VOUT is up, and FB
-* has reached VREF since the release (REG, held about 100 us after FB last
-* sat at VREF), so it never acts in limit,
-* at start-up, in a short or while a charged output recovers from a
-* brown-out. The VOUT term drops it within a fraction of a microsecond of a
-* hard short from no load, before the gate can fall.
+* (XPGS, a thousandth of the pass, against 0.25 uA), VOUT is up, and REG is
+* high (FB has reached VREF since the release, XPKR below), so it never acts
+* in limit, at start-up, in a short or while a charged output recovers from
+* a brown-out.
 XPGS  KG   GATE VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=4  l=1  ad=1.16 as=1.16 pd=8.58  ps=8.58
-XNKE  KG   VOUT KR   VSS sky130_fd_pr__nfet_g5v0d10v5 w=2  l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58
-XNKR  KR   REG  KS   VSS sky130_fd_pr__nfet_g5v0d10v5 w=2  l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58
+XNKE  KG   VOUT KS   VSS sky130_fd_pr__nfet_g5v0d10v5 w=2  l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58
 XNKS  KS   IB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1  l=4  ad=0.29 as=0.29 pd=2.58  ps=2.58
 XPK   CLG  KG   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=2  l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58
 
@@ -106,6 +103,15 @@ XNLC  CLG  LOCK VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1  l=20 ad=0.29 as=0.29 
 
 * keeper off while locked, because XPK would hold the clamp off
 XPKL  KG   LOCKB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1  l=1  ad=0.29 as=0.29 pd=2.58  ps=2.58
+
+* keeper off after a release until REG rises
+* 0.5 uA, twice the keeper's sink, lifts KG while REG is low. A switch in
+* series with XNKE left ngspice's operating point at 1 and 10 mA in a state
+* with the pass off, and an unlimited pull-up (w 1, l 1) failed the
+* operating-point ladder at 100 uA and 1 mA at four of fifteen cold corners
+* and crossings of the regulation loop bench; the limited one solved all.
+XPKR  KG   REG  KPR  VIN sky130_fd_pr__pfet_g5v0d10v5 w=1  l=1  ad=0.29 as=0.29 pd=2.58  ps=2.58
+XPKC  KPR  PB   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=2  l=4  ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 * start keeper
 * After a release the gate must leave VIN with the clamp gate near its

@@ -97,8 +97,9 @@ The block diagram below shows the signal paths.
 The next table lists the blocks, one subcircuit each under spice/, with the
 top cell spice/lulldolimit.spice holding the estimated wire loads outside
 the drawn array (0.2 pF on GATE and 50 fF on RDRAIN for the runs to their
-blocks, and 0.15 Ohm in each strap, which a capacitance-only extraction
-leaves out). The quiescent bench measures 77.0 uA for all blocks together at
+blocks) and the strap resistances inside the array that a capacitance-only
+extraction leaves out, computed from the drawing (28 mOhm for VIN, 36 mOhm
+for VOUT and 11.3 Ohm on the replica drain track). The quiescent bench measures 77.0 uA for all blocks together at
 tt and 50.7 uA in the pass path, 128.7 uA in all with IBIAS (extracted
 array, run uvlo_tt_x of section 5).
 

@@ -476,7 +476,7 @@ bench (model/bench.py), with the extracted pass array.
      - array.sp (extracted pass_array)
    * - e_heat
      - replica current against the pass units' from the replicas' higher
-       temperature in a short (section 8.1), zero in every testbench
+       temperature in a short (section 8.5), zero in every testbench
      - limit_heat.sp and unit_heat.sp (make heat, schematic, tt)
 
 The same command simulates the whole regulator's limit at I_REXT 15 uA
@@ -671,8 +671,9 @@ the pass units' sources.
 
 The replica current flows out through the RDRAIN track, about 96 um of
 0.4 um metal3 (11 Ohm), so the replica drains sit 1.4 mV above the RDRAIN
-pin at 30 mA and 2.9 mV at 63 mA. Neither the extraction nor the top cell
-holds this drop.
+pin at 30 mA and 2.9 mV at 63 mA. The extraction does not hold this drop,
+and the top cell holds it as RRDT, 11.3 Ohm in series with the RDRAIN pin,
+with its calculation beside it.
 
 8.4 Sign-off
 -------------------------------------------------------------------------------
@@ -690,7 +691,7 @@ near zero whatever the straps. The sense point is checked by reading the
 drawing and by LVS, and the strap drop is simulated only through RVINP and
 RVOUT in the top cell.
 
-8.1 Heat in a short
+8.5 Heat in a short
 -------------------------------------------------------------------------------
 
 In a short the pass units dissipate VIN x I_LIM, 0.35 W at 5.5 V and I_REXT

@@ -559,3 +559,208 @@ samples at each (schematic, the bench holds no pass array). Start-up into
 291.7 us at ss_hot (function, extracted), because the gate now leaves VIN
 after the release at about 3.3 V. The held case of a line step from 3.7 to
 5.5 V in 1 us was not run again after the 0.4 pF on LOCK was added.
+
+7 Review of release 1 and of the plan beyond it
+===============================================================================
+
+Release 1 and the plan beyond the specification (architecture, section 10)
+were reviewed together, by working concrete cases through the circuit, the
+drawn array and the project's own use. The findings are DR23 to DR33. The
+table gives each with its failing case in short, the fix and the run that
+shows it gone. Runs named all4 are one `signoff sim` of every bench of
+signoff/lulldolimit.toml at tt, ss_cold, ss_hot and ff_cold without
+mismatch samples, on the schematic blocks with the extracted array
+(build/signoff/all4). DR24 to DR27 concern the fold-back mode and DR33 the
+output capacitor's range, and later steps of release 2 close them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 26 26 34
+
+   * - Name
+     - Severity
+     - Failing case
+     - Fix
+     - Run and result
+   * - DR23
+     - medium
+     - VIN dips to 2.0 V for 100 us at 1 mA and returns in 10 us. The
+       output keeps about 2.07 V, the clamp keeper holds the clamp off at
+       the release, and the supply current peaked at 82.1 mA at ss_cold
+       and 100 to 105 mA at the sf and ss, -40 C, 3.7 V crossings.
+     - The clamp keeper is held off from every release until FB first
+       reaches VREF, by the flag REG from error_amp (a memory of about
+       100 us on 1.8 pF) and a 0.5 uA pull-up on the keeper's gate
+       (doc/failures.rst, 6.10, 6.12 and 6.13).
+     - restart bench, own row restart_peak at most 80 mA, the highest of
+       dips to 2.6, 2.0, 1.0 and 0 V: 62.9 mA at tt, 57.2 mA at ss_cold,
+       40.5 mA at ss_hot, 63.9 mA at ff_cold (all4). At the crossings see
+       doc/crossings.rst. Closed.
+   * - DR24
+     - high
+     - Plan fault: a start keeper held on until the loop regulates stays
+       on through a start into a short, and the limit loop's crossover
+       passes the comparator-node pole.
+     - The start keeper's 250 uA hand-over is unchanged, and DR23 is cured
+       through the clamp keeper alone.
+     - short_start at four corners, startup_short at most 65.3 mA (ff_cold,
+       all4); the restart bench prints the comparator's current, at most
+       107.5 nA (ff_cold, all4) against the 2 uA of the fault. The
+       fold-back step runs it again with its own circuit.
+   * - DR25
+     - high
+     - Plan fault: a plain pair's step at the fold-back knee stalls
+       start-up into 110 Ohm.
+     - A degenerated pair on a fixed bias, or a step that tops out below
+       VOUT 1.4 V.
+     - Not built; the fold-back step.
+   * - DR26
+     - medium
+     - Plan fault: a fold-back copy of the follower current on its cap node
+       lowers the pin-short limit below 80 mA.
+     - Steer inside the I_REF branch.
+     - Not built; the fold-back step.
+   * - DR27
+     - medium
+     - Plan fault: loop_limit through 50 mOhm cannot see the fold-back
+       path's loop gain.
+     - Fold-back loop runs on resistive loads at VOUT 0.2 and 1.5 V.
+     - Not built; the fold-back step.
+   * - DR28
+     - medium
+     - The matching loop compared RDRAIN with VOUT at the array's edge,
+       above the pass drains by the strap drop.
+     - A Kelvin tap (VSENSE) at the pass drains' centroid on its own
+       metal3 track and pin, drawn through a one-square res_generic_m3 so
+       that LVS sees it as a pin of the VOUT net.
+     - `signoff run signoff/pass_array.toml`: SIGNOFF PASS, LVS of 600
+       transistors and the tap resistor, the planted layout fault caught
+       by LVS. Tap residual about 0.2 mV at 30 mA by hand (datasheet,
+       section 8.3). Closed.
+   * - DR29
+     - low
+     - In a 0.35 W short the replica units run warmer than the pass units'
+       mean, and no bench held the term.
+     - A run with the replicas warmer by the drawn array's estimate.
+     - `make heat` at tt, schematic: 1.23 K above the pass mean at
+       0.35 W by a half-space sum over the drawn sites, limit shift
+       -0.04% at 20 uA and at most -0.16% (5 uA), under 0.5%, so the
+       replicas stay (datasheet, section 8.5). Only tt was run. Closed.
+   * - DR30
+     - medium
+     - signoff/pending held a CI time of 2624 s that a fresh clone did not
+       reproduce.
+     - Time `.ci/run` on a fresh clone on an idle machine.
+     - See the README's CI time.
+   * - DR31
+     - medium
+     - VIN and VOUT pins were 2 by 2 um labels, and the datasheet's via
+       count differed from the drawing.
+     - Pins over the full edges of the straps, and counts printed by the
+       layout script.
+     - VIN and VOUT pins 78.4 by 2 um; the layout script's counts are
+       checked against Magic's cuts and given in the datasheet, section
+       8.2. DRC clean in the array's configuration. Closed.
+   * - DR32
+     - medium
+     - The top cell's 0.15 Ohm per strap was an estimate, and the array's
+       own row cannot see strap drops.
+     - Straps computed from the drawing, with the calculation beside the
+       top cell's resistors.
+     - RVINP 0.028 Ohm, RVOUT 0.036 Ohm and RRDT 11.3 Ohm in
+       spice/lulldolimit.spice; dropout 105.3 mV at tt, down from 112.2 mV
+       with 0.15 Ohm. The datasheet, section 8.4, says what replica_ratio
+       can and cannot see. Closed.
+   * - DR33
+     - medium
+     - With 0.47 uF and 20 mOhm the regulation loop keeps 32.9 degrees at
+       30 mA at tt.
+     - Compensation over 0.47 to 10 uF.
+     - Not built; the application-range step.
+
+8 Review of the restart repair
+===============================================================================
+
+The repair of DR23 changed the architecture, and it was reviewed twice
+from the specification, the architecture and the change alone, by
+reviewers asked to break it with concrete cases: first as a latch, then as
+the memory on a capacitor. The table gives their cases with what was run.
+Runs without a bench name are one-off decks on the restart bench's netlist
+at tt (5.0 V) and ss_cold (3.7 V), schematic blocks with the extracted
+array, not kept in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 36 34
+
+   * - Case
+     - Severity
+     - Finding
+     - Run and result
+   * - Latch in DC
+     - high
+     - A set-reset latch gives every load two operating points, one with
+       the clamp free and the pass off.
+     - Seen as ops with the pass off in loop_regulation. Replaced by the
+       memory on a capacitor, whose DC value follows the first stage alone
+       (doc/failures.rst, 6.12), and then by the limited pull-up (6.13):
+       all 75 ops of loop_regulation at the four corners and eleven
+       crossings solve without the transient fallback.
+   * - Hard short from no load
+     - high
+     - Without the VOUT term the keeper, held on by REG, keeps the clamp
+       off for the first microseconds of a hard short.
+     - The VOUT term kept. A 10 ns step into 50 mOhm from no-load
+       regulation peaks at 102.3 mA at tt and 158.3 mA at ss_cold (3.7 V)
+       with the final form, against 100.4 and 154.7 mA in release 1 on
+       the same deck; the current settles to 63.8 and 64.3 mA. An earlier
+       form of the repair gave 137.3 mA at ff_cold and 64.2 mA at ss_hot,
+       against 137.1 mA at ff_cold in release 1; those two corners were
+       not run again with the final form.
+   * - Start into a short
+     - medium
+     - REG must never rise while the output is held low.
+     - REG stays near 0 V through a start into a short at tt, ff_cold and
+       ss_hot; short_start meets startup_short at the four corners (all4).
+   * - First stage at the release
+     - medium
+     - N1 is anywhere while locked and could raise REG at the release.
+     - The set transistor carries its 0.5 uA cap from the bias, which is
+       off while locked. The restart bench's peaks above hold at every
+       dip.
+   * - Late VREF
+     - low
+     - A reference that arrives after VIN could set REG early.
+     - The lockout holds until VREF is at least 0.38 x VIN (datasheet,
+       section 5.5), and REG is cleared while locked. Not run again.
+   * - Light load left with REG low
+     - medium
+     - At no load the keeper is needed; if REG stayed low the clamp would
+       be free in regulation.
+     - A 10 ms ramp of VIN with no load: REG is 0 V at 5 ms (locked) and
+       at VIN at 10.9 ms, tt and ss_cold; the start's 54 to 58 mA is the
+       limit at the release. REG was not read in the benches' runs.
+   * - Dip above the falling threshold
+     - medium
+     - A dip that does not lock leaves the gate at its low rail in
+       dropout, and the return comes from below the limit loop's reach.
+     - VIN from the corner's supply to 3.0 V in 10 us, held 50 us, back
+       in 10 us: the supply current on the return peaks at 103.8 mA with
+       no load and 108.7 mA at 1 mA at tt (5.0 V), 60.6 and 62.4 mA at
+       ss_cold (3.7 V), as the output recharges from 3.0 V within 4 us;
+       VOUT overshoots to 3.337 V at tt. Open: it is the dropout recovery
+       of the application-range step, which brings the gate out of its
+       low rail. Release 1 on the same deck peaks at 101.1 and 107.4 mA
+       at tt and 59.95 and 61.7 mA at ss_cold, so the fault was there
+       before the repair, which adds 0.6 to 2.7 mA to it.
+   * - Pull-up on fast line steps
+     - low
+     - XPUR, which lifts LOCK on a fast fall, could act on a fast line
+       step.
+     - The uvlo rows (thresholds at the four corners) hold. Line steps
+       were not run again after XPUR; steps of 100 ns were not run.
+   * - Memory time over corners
+     - low
+     - The 100 us hold spreads with the 50 nA sink.
+     - Not run; REG is set again by the first stage within microseconds
+       of any return to regulation.

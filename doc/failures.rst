@@ -354,16 +354,20 @@ to 2.6 V and 81.1 mA after a dip to 2.0 V, against a limit of 63.6 mA there
 (restart, schematic, before the fix). A start from an empty output stayed at
 or below the limit.
 
-The keeper is now also gated by a regulation flag (REG, a latch in
-error_amp), which is set when FB first reaches VREF after a release and is
-cleared by the lockout. The start keeper's hand-over at about 250 uA is
-unchanged, so after every release the current rises to the limit from below
-whatever the output's charge. The restart bench (own row restart_peak,
-at most 80 mA) gives 62.9 mA at tt and 56.7 mA at ss_cold, the highest of
-four dips to 2.6, 2.0, 1.0 and 0 V (schematic). The VOUT term was first
-replaced by REG and was put back in series after the review of the change
-(the design review, section 7), because it drops the keeper within a
-fraction of a microsecond of a hard short from no load.
+The keeper is now also held off by a regulation flag (REG, from error_amp)
+from every release until FB first reaches VREF. REG is a memory of about
+100 us on 1.8 pF, charged at 0.5 uA while the error amplifier's first stage
+regulates and drained at 50 nA, and cleared by the lockout; while it is low
+a 0.5 uA pull-up (XPKR) holds the keeper's gate at VIN. The VOUT term is
+unchanged, so the keeper still drops within a fraction of a microsecond of
+a hard short from no load, and the start keeper's hand-over at about 250 uA
+is unchanged, so after every release the current rises to the limit from
+below whatever the output's charge. The restart bench (own row restart_peak,
+at most 80 mA; the highest of dips to 2.6, 2.0, 1.0 and 0 V) gives 62.9 mA
+at tt, 57.2 mA at ss_cold, 40.5 mA at ss_hot and 63.9 mA at ff_cold
+(schematic blocks with the extracted array, run all4 of the design review,
+section 7). Sections 6.12 and 6.13 give the two forms of the flag that came
+before.
 
 6.11 Lock lost on a fast fall to 1 V
 ------------------------------------
@@ -379,6 +383,36 @@ now lifts LOCK with VIN once the comparator trips and is off while
 released. LOCK follows VIN down to 1.0 V and the pass stays off on the
 return, and the largest current after the dip is the restart's own 38.5 mA
 (ss_cold, schematic).
+
+6.12 Regulation flag as a latch
+-------------------------------
+
+The first REG was a latch set by the error amplifier's first stage and
+reset by the lockout, in series with the keeper's sink. With the latch
+reset, the keeper is off and the clamp free, and with the latch set the
+loop regulates; both are consistent with every load in DC, so an operating
+point could land in either, and ops of the regulation loop bench came out
+with the pass off. REG is now
+a memory on a capacitor: in DC it follows the first stage alone, so each
+operating point has one solution, and a load step that takes FB below VREF
+for less than about 100 us leaves it high.
+
+6.13 Operating point ladder with a hard pull-up
+-----------------------------------------------
+
+With the memory in place, a switch in series with the keeper's sink (XNKR)
+still gave ops with the pass off at 1 and 10 mA at tt. A plain PMOS from VIN
+to the keeper's gate (w 1, l 1) instead failed ngspice's whole ladder
+(gmin and source stepping) at 100 uA at ss_cold, fs_cold_3v7 and
+fs_cold_5v5 and at 1 mA at sf_cold_5v5, where the keeper is half on; the
+fallback transient op stopped after 10 us with VOUT at 2 mV, and the loop
+gain post found no crossover. A transient from that state went straight
+into regulation, so it was not a second solution. Bench options (rshunt
+1e14, more gmin or source steps, nodesets on REG and VOUT) did not cure
+every case. The pull-up is now limited to 0.5 uA, twice the keeper's sink,
+and all 75 ops of the bench (five loads at the four corners and eleven
+crossings) solve without the fallback; the full bench set at the four
+corners (run all4) has no transient op in any log.
 
 7 Benches
 ===============================================================================

@@ -39,6 +39,14 @@ foreach load 0 100u 1m 10m 30m
   end
   alter rl = $&rv
   op
+  * a failed op falls back to a transient one, which can stop before the
+  * output has charged; the margin is taken only in regulation
+  let vreg = v(vout)
+  let verr = abs(vreg - 3.3)
+  if verr > 0.1
+    echo "Error: op at load $load is out of regulation, VOUT $&vreg V"
+    quit 1
+  end
   let iout = v(vout)/rv*1000
   echo "iout_{$stem}_ma = $&iout"
   alter @v.xdut.vprg[acmag] = 1
@@ -64,6 +72,10 @@ foreach ua 5 10 15 20 25 30 35 40 45 50 100 250
   alter isink dc = $&ip
   op
   let vpush = v(vout)
+  if vpush < 3.2
+    echo "Error: op with $ua uA pushed is out of regulation, VOUT $&vpush V"
+    quit 1
+  end
   echo "vout_push{$ua}ua_v = $&vpush"
   alter @v.xdut.vpfb[acmag] = 1
   alter @i.xdut.ipfb[acmag] = 0

@@ -15,12 +15,18 @@ CO    vesr 0 1u
 RESR  vout vesr 20m
 RL    vout 0 1e12
 
+* The output's first guess is its regulated value. Without it the op at
+* 100 uA fails ngspice's gmin and source stepping at ss, -40 C, 3.7 V with
+* low passives (schematic), and the fallback transient op stops with the
+* output at 2 mV. The guess does not bind: the limit ops hold VOUT at 1.5 V.
+.nodeset v(vout)=3.3
+
 * output held through 50 mOhm while in limit
 VHOLD vhold 0 1.5
 RHOLD vhold vout 50m
 
 .control
-save v(xdut.xls.no) v(xdut.xls.ng) i(v.xdut.xls.vpm) v(xdut.rdrain) v(xdut.voutp) i(vhold) i(vin)
+save v(vout) v(xdut.xls.no) v(xdut.xls.ng) i(v.xdut.xls.vpm) v(xdut.rdrain) v(xdut.voutp) i(vhold) i(vin)
 
 * in limit at 1.5 V, I_REXT 20 uA and pin open
 foreach ua 20 0
@@ -61,6 +67,14 @@ foreach ua 30000 100 0
   alter rl = $&rv
   set stem = "vout3300mv_load{$ua}ua"
   op
+  * a failed op falls back to a transient one, which can stop before the
+  * output has charged; the margin is taken only in regulation
+  let vreg = v(vout)
+  let verr = abs(vreg - 3.3)
+  if verr > 0.1
+    echo "Error: op at $ua uA is out of regulation, VOUT $&vreg V"
+    quit 1
+  end
   let iout = -i(vin)*1000
   let err = (v(xdut.rdrain) - v(xdut.voutp))*1000
   echo "iin_{$stem}_ma = $&iout"

@@ -39,6 +39,8 @@ BLOCKS = {
     "limit":           "the whole limit path",
     "limit_pin":       "the whole limit path, pin shorted",
     "short_start":     "the whole limit path at start-up",
+    "uvlo":            "uvlo",
+    "restart":         "uvlo and limit_sense, release with the output charged",
 }
 
 

@@ -174,7 +174,8 @@ The specification holds neither to a limit, so they are shown and not
 judged. Both come from `make curves` (build/curves/line_step with VIN
 stepping between 3.7 and 5.5 V, and build/curves/dropout_recovery with VIN
 falling from 5.0 to 3.0 V and rising back, extracted array) at 30 mA into
-110 Ohm and 1 uF, with I_REXT 20 uA. The next table gives the figures. The
+110 Ohm and 1 uF, with I_REXT 20 uA, run on commit 8555734 with the
+lockout and the restart repair. The next table gives the figures. The
 overshoot after dropout, about 2% of VOUT, settles over about 200 us with
 the slow tail of the error amplifier's compensation, whose Rz of 1.6 MOhm
 and Cc of 51 pF have a time constant of 82 us.
@@ -187,21 +188,21 @@ and Cc of 51 pF have a time constant of 82 us.
      - ss_hot
      - ff_cold
    * - VIN 3.7 to 5.5 V in 1 us, VOUT rise (mV)
-     - 3.7
-     - 7.4
-     - 2.2
-   * - VIN 5.5 to 3.7 V in 1 us, VOUT fall (mV)
      - 3.6
-     - 6.7
-     - 2.2
+     - 7.1
+     - 2.1
+   * - VIN 5.5 to 3.7 V in 1 us, VOUT fall (mV)
+     - 3.4
+     - 6.4
+     - 2.1
    * - VOUT with VIN at 3.0 V, in dropout (V)
      - 2.89
      - 2.86
-     - 2.91
+     - 2.92
    * - Overshoot after VIN returns from 3.0 to 5.0 V in 10 us (mV)
-     - 69.0
+     - 69.1
      - 69.6
-     - 67.9
+     - 68.1
 
 4 Typical curves
 ===============================================================================
@@ -402,6 +403,22 @@ threshold the output turns off, and it restarts through the limit when VIN
 returns. The source impedance of VIN must be at most 3 Ohm, so that the
 limit current at release cannot pull VIN back through the 0.54 V of
 hysteresis. doc/lockout.rst gives these runs (`make lockout`, schematic).
+
+A dip of VIN below the falling threshold with the output still charged
+restarts through the limit as well. The output keeps about the dip's
+voltage through the pass device's junction, and at the release the clamp
+keeper stays off until FB first reaches VREF, so the limit clamp can act
+while the error amplifier pulls the gate down. With VIN dipped to 2.6,
+2.0, 1.0 and 0 V for 100 us at 1 mA and returning in 10 us, the supply
+current peaks at 62.9 mA at tt, 57.2 mA at ss_cold, 40.5 mA at ss_hot and
+63.9 mA at ff_cold (restart bench, own row restart_peak at most 80 mA,
+extracted array, all four corners in one run). At the crossings see
+doc/crossings.rst. A dip that stays above the falling threshold does not
+lock, and the return from it is the recovery from dropout of section 3.1:
+with VIN at 3.0 V for 50 us and back in 10 us, the supply current peaks at
+103.8 mA with no load at tt (5.0 V) as the output recharges within 4 us
+(one-off deck, schematic blocks with the extracted array). That return is
+not held to the limit, and it stays an open item (README, section 4).
 
 6 Port from the article
 ===============================================================================

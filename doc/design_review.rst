@@ -685,9 +685,9 @@ The repair of DR23 changed the architecture, and it was reviewed twice
 from the specification, the architecture and the change alone, by
 reviewers asked to break it with concrete cases: first as a latch, then as
 the memory on a capacitor. The table gives their cases with what was run.
-Runs without a bench name are one-off decks on the restart bench's netlist
-at tt (5.0 V) and ss_cold (3.7 V), schematic blocks with the extracted
-array, not kept in the project.
+Runs without a bench name are one-off decks on the sign-off netlist
+(schematic blocks with the extracted array) at the corners that they name,
+each corner at its own supply, not kept in the project.
 
 .. list-table::
    :header-rows: 1
@@ -711,12 +711,13 @@ array, not kept in the project.
      - Without the VOUT term the keeper, held on by REG, keeps the clamp
        off for the first microseconds of a hard short.
      - The VOUT term kept. A 10 ns step into 50 mOhm from no-load
-       regulation peaks at 102.3 mA at tt and 158.3 mA at ss_cold (3.7 V)
-       with the final form, against 100.4 and 154.7 mA in release 1 on
-       the same deck; the current settles to 63.8 and 64.3 mA. An earlier
-       form of the repair gave 137.3 mA at ff_cold and 64.2 mA at ss_hot,
-       against 137.1 mA at ff_cold in release 1; those two corners were
-       not run again with the final form.
+       regulation (one-off deck on commit 8555734, the final form) peaks
+       at 101.3 mA at tt, 155.5 mA at ss_cold, 63.9 mA at ss_hot and
+       137.4 mA at ff_cold, against 99.5, 151.9, 63.9 and 136.4 mA in
+       release 1 (commit e92213c) on the same deck; the current settles to
+       63.7 to 64.4 mA in both. The repair adds at most 3.6 mA to a peak
+       that release 1 already had, and that no row of the specification
+       bounds.
    * - Start into a short
      - medium
      - REG must never rise while the output is held low.
@@ -757,8 +758,15 @@ array, not kept in the project.
      - low
      - XPUR, which lifts LOCK on a fast fall, could act on a fast line
        step.
-     - The uvlo rows (thresholds at the four corners) hold. Line steps
-       were not run again after XPUR; steps of 100 ns were not run.
+     - The uvlo rows (thresholds at the four corners) hold. VIN stepping
+       between 3.7 and 5.5 V in 100 ns, at 110 Ohm and with no load, at
+       tt, ss_hot and ff_cold (one-off deck, extracted array, commit
+       8555734): LOCK rises to 0.87 to 0.95 V through the 0.4 pF of XCL
+       at the top of the rising step and is back below 0.08 V within
+       0.2 us (tt); VOUT moves at most 7.1 mV up and 6.4 mV down (ss_hot,
+       110 Ohm), and the supply current peaks at 49 to 55 mA at 110 Ohm.
+       The 1 us steps of make curves, run again on the same commit, move
+       VOUT 2.1 to 7.1 mV (datasheet, section 3.1).
    * - Memory time over corners
      - low
      - The 100 us hold spreads with the 50 nA sink.

@@ -436,6 +436,21 @@ gave a dropout 0.48 mV low and a clamp drive of 57 mV instead of about
 A 40 ms ramp still moved both figures. The ramp now takes 200 s in 1000
 steps, and every figure is unchanged when it is slowed to 400 s.
 
+7.3 Phase margin taken at a false operating point
+-------------------------------------------------
+
+At ss, -40 C, 3.7 V with low passives (schematic), the loop_replica op at
+100 uA failed ngspice's gmin and source stepping, and the fallback
+transient op stopped with VOUT at 2.5 mV and the replica drain 352 mV
+above it. A transient from that state reached regulation within 1 ms, so
+it was not a second solution; but the bench measured the matching loop's
+margin there (89.9 degrees) and the crossing passed. The extracted array,
+whose DC netlist is the same, solved the op directly (91.8 degrees). The
+loop_regulation and loop_replica benches now fail when an op meant to
+regulate finds VOUT more than 0.1 V from 3.3 V, or below 3.2 V with
+current pushed in, and loop_replica gives VOUT a first guess of 3.3 V,
+with which the op at that crossing solves without the fallback.
+
 8 Pass array layout
 ===============================================================================
 

@@ -134,7 +134,7 @@ def rows(own, locked):
         row = crossing_row(source, locked)
         if row is None:
             continue
-        key = json.dumps({k: v for k, v in row.items() if k not in ("name", "about")}, sort_keys=True)
+        key = json.dumps({k: v for k, v in row.items() if k not in ("name", "about", "reason")}, sort_keys=True)
         if key in seen:
             continue
         seen.add(key)

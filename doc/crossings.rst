@@ -113,8 +113,8 @@ crossing, writes its spec/table.md under build/signoff/crossings/CROSSING,
 and prints the figures of every bench, load_burst among them, into
 CROSSING.log beside it.
 The target fails when a row is missed or a run fails, after the record has
-been written. The schematic run took 4.5 minutes and the extracted run 16.3
-minutes on 8 cores, of which each run used four, on commit 8555734 with
+been written. The schematic run took 4.6 minutes and the extracted run 18.2
+minutes on 8 cores, of which each run used four, on commit 99914aa with
 the undervoltage lockout and the restart repair.
 
 The source of section 4 is the schematic of every block (``spice/*.spice``)
@@ -338,7 +338,7 @@ The next table gives each row of the loop_replica bench at every crossing.
 Crossing     pm_replica (deg)  pm_replica_no_load (deg)
 ===========  ================  ========================
 Limit        min 45            min 45
-ss_cold_low  89.86             94.48
+ss_cold_low  92.25             94.48
 ss_hot_low   84.54             85.59
 ff_hot_high  90.88             94.35
 sf_cold_3v7  96.09             101.08

@@ -594,8 +594,10 @@ output capacitor's range, and later steps of release 2 close them.
        (doc/failures.rst, 6.10, 6.12 and 6.13).
      - restart bench, own row restart_peak at most 80 mA, the highest of
        dips to 2.6, 2.0, 1.0 and 0 V: 62.9 mA at tt, 57.2 mA at ss_cold,
-       40.5 mA at ss_hot, 63.9 mA at ff_cold (all4). At the crossings see
-       doc/crossings.rst. Closed.
+       40.5 mA at ss_hot, 63.9 mA at ff_cold (all4), and 42.8 to
+       63.7 mA over the eleven crossings, extracted array, with the
+       comparator's current at most 102 nA (make crossings, commit
+       99914aa, doc/crossings.rst). Closed.
    * - DR24
      - high
      - Plan fault: a start keeper held on until the loop regulates stays

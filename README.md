@@ -125,8 +125,8 @@ worst-corner column gives the value nearest the limit over tt, ss_hot,
 ss_cold and ff_cold. Mismatch rows use 30 fixed-seed samples (100 for the
 spread), at tt unless the row lists its corners. The crossing column gives
 the worst value over the eleven crossings of doc/crossings.rst from `make
-crossings`, which ran before the undervoltage lockout was added and was not
-run again after it. Its source is the extraction for the benches that the
+crossings` on commit 99914aa, with the undervoltage lockout and the
+restart repair. Its source is the extraction for the benches that the
 array bears on and the schematic for the others, as the source column says.
 The datasheet (doc/datasheet.rst, section 3) gives the same run's figures
 for every row.
@@ -211,7 +211,7 @@ and replica benches.
 
 Outside CI, `make crossings` runs each block's shortest bench at the
 crossings of the specification's ranges, on the schematic and then with
-the extracted array, and rewrites doc/crossings.rst (about 20 minutes).
+the extracted array, and rewrites doc/crossings.rst (about 21 minutes).
 `make curves` runs the benches of the typical curves and redraws them
 (datasheet section 4, about 20 minutes on this machine). `make lockout`
 runs the lockout's cases of the design review (benches lockout_*.sp) at the

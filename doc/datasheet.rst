@@ -524,8 +524,8 @@ the array testbench's gate sweep, times the threshold sigma of two units
 against 500. The predicted sigma at tt is compared with the sigma over mean
 of 100 fixed-seed samples of the whole regulator on the extracted array
 (isc_15u_spread), and the goal model_sigma_ratio holds their ratio within
-0.75 to 1.25. The budget predicts 1.19% and the samples give 1.34%, a ratio
-of 0.888, in the run of section 3. The reference mirror (0.77%), the replica
+0.75 to 1.25. The budget predicts 1.20% and the samples give 1.22%, a ratio
+of 0.978, in the run of section 3. The reference mirror (0.77%), the replica
 units (0.71%) and the return mirror (0.54%) give nearly all of it.
 
 An earlier form of the model bench took these sigmas from 100 fixed-seed

@@ -653,7 +653,9 @@ output capacitor's range, and later steps of release 2 close them.
      - signoff/pending held a CI time of 2624 s that a fresh clone did not
        reproduce.
      - Time `.ci/run` on a fresh clone on an idle machine.
-     - See the README's CI time.
+     - 966 s for commit bb81e71 on a fresh clone with an empty HOME, on
+       8 cores with nothing else running, green (README, section 3); the
+       row is out of signoff/pending. Closed.
    * - DR31
      - medium
      - VIN and VOUT pins were 2 by 2 um labels, and the datasheet's via

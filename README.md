@@ -119,8 +119,8 @@ Every bench of signoff/lulldolimit.toml simulates the extracted pass array
 with the other blocks on their schematics (the uvlo and return_mirror
 benches hold no pass array and are schematic). The tt and worst-corner
 columns come from the `signoff run signoff/lulldolimit.toml` of `.ci/run` on
-a fresh clone of commit e1a98dc with an empty HOME (2026-12-24), which ends
-SIGNOFF PASS. The tt column is the typical corner (tt, 5.0 V, 27 C), and the
+a fresh clone of commit bb81e71 with an empty HOME (2026-12-25), which ends
+SIGNOFF PASS (36 of 36 rows, both goals and both planted faults). The tt column is the typical corner (tt, 5.0 V, 27 C), and the
 worst-corner column gives the value nearest the limit over tt, ss_hot,
 ss_cold and ff_cold. Mismatch rows use 30 fixed-seed samples (100 for the
 spread), at tt unless the row lists its corners. The crossing column gives
@@ -134,45 +134,46 @@ for every row.
 | Row | Bench | Limit | tt | Worst corner | Worst crossing | Source of crossing |
 |-----|-------|-------|----|--------------|----------------|--------------------|
 | regulation_tt, output error at 30 mA | function | within 2% | 0.1053 to 0.1175 % | 0.1175 % (tt) |  |  |
-| regulation | function | within 3% | 0.1053 to 0.1175 % | 0.1623 % (ss_hot) |  |  |
-| startup | function | at most 500 us | 214.8 us | 291.7 us (ss_hot) |  |  |
-| isc_10u | limit | 28.05 to 37.95 mA | 33.48 to 33.85 mA | 34.28 mA (ss_cold vdd=5.5) | 33.1 to 34.3 mA | extracted |
-| isc_20u | limit | 53.55 to 72.45 mA | 63.57 to 63.84 mA | 64.49 mA (ss_cold vdd=5.5) | 63.0 to 64.5 mA | extracted |
-| isc_open | limit | 1.5 to 8 mA | 3.418 to 3.513 mA | 3.4 mA (ff_cold vdd=3.7) | 3.27 to 3.75 mA | extracted |
-| isc_10u_mismatch | limit | 28.05 to 37.95 mA | 32.81 to 35.03 mA | 35.03 mA (tt vdd=5.5 sample 27) |  |  |
-| isc_20u_mismatch | limit | 53.55 to 72.45 mA | 62.64 to 65.6 mA | 65.6 mA (tt vdd=5.5 sample 27) |  |  |
-| isc_15u_spread (stretch) | limit | none | sigma over mean 1.34% |  |  |  |
-| isc_linearity (stretch) | limit | none | 0.07909 % | 0.008519 to 0.143 % | 0.152% | extracted |
+| regulation | function | within 3% | 0.1053 to 0.1175 % | 0.1618 % (ss_hot) |  |  |
+| startup | function | at most 500 us | 214.3 us | 290.9 us (ss_hot) |  |  |
+| isc_10u | limit | 28.05 to 37.95 mA | 33.49 to 33.85 mA | 34.32 mA (ss_cold vdd=5.5) | 33.1 to 34.3 mA | extracted |
+| isc_20u | limit | 53.55 to 72.45 mA | 63.59 to 63.88 mA | 64.54 mA (ss_cold vdd=5.5) | 63.0 to 64.6 mA | extracted |
+| isc_open | limit | 1.5 to 8 mA | 3.419 to 3.513 mA | 3.4 mA (ff_cold vdd=3.7) | 3.27 to 3.75 mA | extracted |
+| isc_10u_mismatch | limit | 28.05 to 37.95 mA | 32.75 to 34.61 mA | 34.61 mA (tt vdd=5.5 sample 29) |  |  |
+| isc_20u_mismatch | limit | 53.55 to 72.45 mA | 62.52 to 64.94 mA | 64.94 mA (tt vdd=5.5 sample 29) |  |  |
+| isc_15u_spread (stretch) | limit | none | sigma over mean 1.22% |  |  |  |
+| isc_linearity (stretch) | limit | none | 0.06611 % | 0.01331 to 0.1343 % | 0.152% | extracted |
 | pin_error | pin | within 15 mV | 0.4328 to 4.018 mV | 4.86 mV (ss_hot vdd=5.5) | 5.35 mV | schematic |
-| pin_error_mismatch | pin | within 15 mV | -3.331 to 6.053 mV | 6.053 mV (tt vdd=5.5 sample 19) |  |  |
-| dropout | dropout | at most 300 mV | 112 mV (not judged) | 144.7 mV (ss_hot, judged there) | 145.3 mV | extracted |
-| quiescent | quiescent | at most 150 uA | 128.7 uA | judged at tt | 132.7 uA (before the lockout) | schematic |
-| pm_regulation | loop_regulation | at least 45 deg | 67.2 to 85.67 deg | 63.7 deg (ss_cold) | 56.8 deg | extracted |
-| pm_limit | loop_limit | at least 45 deg | 80.16 to 90.74 deg | 76.61 deg (ff_cold) | 75.1 deg | schematic |
+| pin_error_mismatch | pin | within 15 mV | -3.814 to 6.921 mV | 6.921 mV (tt vdd=5.5 sample 3) |  |  |
+| dropout | dropout | at most 300 mV | 105.3 mV (not judged) | 137.8 mV (ss_hot) | 138.5 mV | extracted |
+| quiescent | quiescent | at most 150 uA | 128.7 uA | judged at tt | 137.5 uA | schematic |
+| pm_regulation | loop_regulation | at least 45 deg | 66.3 to 85.65 deg | 61.85 deg (ss_cold) | 55.0 deg | extracted |
+| pm_limit | loop_limit | at least 45 deg | 80.02 to 90.76 deg | 76.42 deg (ff_cold) | 75.0 deg | schematic |
 | pm_buffer | loop_buffer | at least 45 deg | 62.98 to 85.74 deg | 59.59 deg (ff_cold) | 61.1 deg | schematic |
 | pm_replica | loop_replica | at least 45 deg | 91.94 to 113.3 deg | 89.88 deg (ss_hot) | 84.1 deg | extracted |
-| undershoot (stretch) | load_step | at most 60 mV | 14.69 mV | 11.45 to 24.2 mV |  |  |
-| isc_pin_short (own) | limit_pin | 80 to 110 mA, 30 samples | 87.35 to 100.4 mA | 86.43 mA (ss_cold vdd=3.7 sample 9) | 91.7 to 98.8 mA | extracted |
-| rdrain_error (own) | dropout | within 20 mV | 0.6232 mV | 1.058 mV (ss_hot) | 1.06 mV | extracted |
-| matching_floor (own) | replica | at most 1.0 V, 30 samples | 0.8081 to 0.8248 V | 0.9582 V (ss_cold sample 29) | 0.981 V | extracted |
-| pm_no_load (own) | loop_regulation | at least 45 deg | 71.61 deg | 67.26 deg (ss_hot) | 57.2 deg | extracted |
-| pm_limit_short_20u (own) | loop_limit | at least 45 deg | 80.55 deg | 76.93 deg (ff_cold) | 79.1 deg | schematic |
+| undershoot (stretch) | load_step | at most 60 mV | 14.62 mV | 11.33 to 23.86 mV |  |  |
+| isc_pin_short (own) | limit_pin | 80 to 110 mA, 30 samples | 88.67 to 100.6 mA | 102.5 mA (ff_cold vdd=5.5 sample 3) | 91.7 to 98.9 mA | extracted |
+| rdrain_error (own) | dropout | within 20 mV | 0.6233 mV | 1.058 mV (ss_hot) | 1.06 mV | extracted |
+| matching_floor (own) | replica | at most 1.0 V, 30 samples | 0.8114 to 0.8381 V | 0.9715 V (ss_cold sample 14) | 0.988 V | extracted |
+| pm_no_load (own) | loop_regulation | at least 45 deg | 71.61 deg | 67.26 deg (ss_hot) | 57.1 deg | extracted |
+| pm_limit_short_20u (own) | loop_limit | at least 45 deg | 80.44 deg | 76.8 deg (ff_cold) | 79.0 deg | schematic |
 | pm_replica_no_load (own) | loop_replica | at least 45 deg | 96.16 deg | 92.29 deg (ss_hot) | 85.2 deg | extracted |
-| pass_draw (own) | pass_draw | sigma at most 0.5 mV | 0.2062 mV | judged at tt |  |  |
-| burst_dip (own) | load_burst | at most 100 mV | 18.67 to 18.85 mV | 31.55 mV (ss_hot) | 40.0 mV | schematic |
-| pm_push (own) | loop_regulation | at least 45 deg | 63.53 to 83.76 deg | 52.58 deg (ss_cold) | 48.6 deg | extracted |
-| startup_short (own) | short_start | at most 80 mA | 3.994 to 64.23 mA | 65.24 mA (ff_cold) | 65.2 mA (100 us ramp only) | schematic |
-| startup_short_open (own) | short_start | at most 8 mA | 3.994 to 4.131 mA | 4.687 mA (ff_cold) |  |  |
-| uvlo_rise (own) | uvlo | 2.9 to 3.6 V | 3.292 V | 3.296 V (ss_cold) |  |  |
-| uvlo_fall (own) | uvlo | 2.45 to 3.15 V | 2.755 V | 2.749 V (ss_hot) |  |  |
-| uvlo_hysteresis (own) | uvlo | at least 0.45 V | 0.5362 V | 0.534 V (ss_hot) |  |  |
-| uvlo_rise_mismatch (own) | uvlo | 2.9 to 3.6 V, 30 samples | 3.274 to 3.313 V | 3.318 V (ss_cold sample 24) |  |  |
-| uvlo_fall_mismatch (own) | uvlo | 2.45 to 3.15 V, 30 samples | 2.741 to 2.772 V | 2.733 V (ss_hot sample 8) |  |  |
-| uvlo_hysteresis_mismatch (own) | uvlo | at least 0.45 V, 30 samples | 0.5323 to 0.5421 V | 0.5309 V (ss_hot sample 25) |  |  |
-| model_sigma (stretch) | model | none | 1.19% predicted | | | |
-| model_sigma_ratio (goal) | model, limit | 0.75 to 1.25 | 0.888 | | | |
-| return_mirror (own) | return_mirror | within 1% | 0.033% | 0.081% (ff_cold) | | |
-| model_agreement | model | within 5% | 0.08307 % | 0.117 % (ff_cold) |  |  |
+| pass_draw (own) | pass_draw | sigma at most 0.5 mV | 0.1599 mV | judged at tt |  |  |
+| burst_dip (own) | load_burst | at most 100 mV | 18.62 to 18.9 mV | 31.61 mV (ss_hot) | 39.9 mV | schematic |
+| pm_push (own) | loop_regulation | at least 45 deg | 63.53 to 83.76 deg | 52.56 deg (ss_cold) | 48.6 deg | extracted |
+| startup_short (own) | short_start | at most 80 mA | 3.995 to 64.43 mA | 65.3 mA (ff_cold) | 65.4 mA | schematic |
+| startup_short_open (own) | short_start | at most 8 mA | 3.995 to 4.137 mA | 4.689 mA (ff_cold) | 4.59 mA | schematic |
+| uvlo_rise (own) | uvlo | 2.9 to 3.6 V | 3.293 V | 3.297 V (ss_cold) | 3.286 to 3.296 V | schematic |
+| uvlo_fall (own) | uvlo | 2.45 to 3.15 V | 2.76 V | 2.758 V (ss_hot) | 2.757 to 2.760 V | schematic |
+| uvlo_hysteresis (own) | uvlo | at least 0.45 V | 0.5336 V | 0.5318 V (ss_hot) | 0.5276 V | schematic |
+| uvlo_rise_mismatch (own) | uvlo | 2.9 to 3.6 V, 30 samples | 3.276 to 3.315 V | 3.319 V (ss_cold sample 24) |  |  |
+| uvlo_fall_mismatch (own) | uvlo | 2.45 to 3.15 V, 30 samples | 2.744 to 2.776 V | 2.742 V (ss_hot sample 8) |  |  |
+| uvlo_hysteresis_mismatch (own) | uvlo | at least 0.45 V, 30 samples | 0.5308 to 0.5396 V | 0.5276 V (ss_hot sample 25) |  |  |
+| restart_peak (own) | restart | at most 80 mA | 62.93 mA | 63.92 mA (ff_cold) | 63.7 mA | extracted |
+| model_sigma (stretch) | model | none | 1.20% predicted | | | |
+| model_sigma_ratio (goal) | model, limit | 0.75 to 1.25 | 0.978 | | | |
+| return_mirror (own) | return_mirror | within 1% | 0.0328 % | 0.08136 % (ff_cold) | | |
+| model_agreement | model | within 5% | 0.07761 % | 0.1107 % (ff_cold) |  |  |
 
 The own rows come from the design review (doc/design_review.rst). Every loop
 is measured by Tian's double injection at a probe inside the IP, with the
@@ -190,22 +191,25 @@ sign-off command `signoff`, which judges every row. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off, and both configurations end
 there.
 
-The main job simulates the whole regulator at typical and prints the key
-figures of the function, limit, quiescent, loop and model benches.
+The main job draws the pass array, simulates the whole regulator at
+typical in one `signoff sim` call that runs the function, limit, quiescent,
+loop, restart and model benches side by side on the cores, and prints each
+bench's figures and each row's verdict. It exits non-zero when a bench
+fails. On a fresh clone of commit bb81e71 with an empty HOME it took 172 s
+on this machine's 8 cores (2026-12-25).
 
     make typical
 
 The tests are what CI runs: the post-script unit tests, the pass array's
 GDS from layout/pass_array.tcl, `signoff run` on each configuration in
 signoff/ (the regulator, and the drawn array alone), and the pending list.
-The whole of `.ci/run` on a fresh clone of commit e1a98dc, with the model
-bench, the lockout and its benches, took 2624 s (43.7 minutes) on this
-machine's 8 cores, against 1628 s for commit 095d000 before them. That is
-over the 30 minutes that CI aims at, and it stands in signoff/pending. The
-extracted array makes every run start slowly, and the longest runs are
-loop_regulation (about 11 minutes a corner), short_start with its two 10 ms
-ramps (about 3 minutes a corner) and the 100 mismatch samples of the limit
-and replica benches.
+The whole of `.ci/run` on a fresh clone of commit bb81e71 with an empty
+HOME took 966 s (16.1 minutes) on this machine's 8 cores with nothing else
+running (2026-12-25), within the 30 minutes that CI aims at. An earlier
+figure of 2624 s for commit e1a98dc was not reproduced: a fresh clone of
+that commit took 859 s on an idle machine. The longest runs are loop_regulation on the extracted array,
+short_start with its two 10 ms ramps and the 100 mismatch samples of the
+limit and replica benches.
 
     make test
 
@@ -234,9 +238,19 @@ doc/failures.rst.
 ## 4 Open items
 
 Every row of the specification and every own row is met on the extracted
-array, and both configurations end SIGNOFF PASS. signoff/pending holds one
-item, the CI time, which is over the 30 minutes that the specification aims
-at (section 3). What else remains lies beyond the specification:
-drawing the other blocks, a fold-back limit driven by the feedback voltage,
-and an output range above 1 uF that keeps 45 degrees at every crossing as
-well as at the four corners (datasheet section 5.4).
+array, and both configurations end SIGNOFF PASS. signoff/pending is empty:
+the CI time that it held is within 30 minutes (section 3). What remains
+lies beyond the specification:
+
+- A dip of VIN that stays above the lockout's falling threshold, to 3.0 V
+  for 50 us, leaves the gate at its low rail in dropout, and the return is
+  not held to the limit: the supply current peaks at 103.8 mA with no load
+  at tt as the output recharges (datasheet section 5.5, one-off deck,
+  schematic blocks with the extracted array). Release 1 had the same peak.
+  The cure is the recovery from dropout of the application-range step.
+- A hard short from no-load regulation peaks at up to 155.5 mA (ss_cold)
+  for the limit loop's first microseconds before it settles at the limit
+  (doc/design_review.rst, section 8), as in release 1.
+- A fold-back limit driven by the feedback voltage, an output range above
+  1 uF that keeps 45 degrees at every crossing as well as at the four
+  corners (datasheet section 5.4), and the drawing of the other blocks.

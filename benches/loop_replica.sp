@@ -18,7 +18,7 @@ RL    vout 0 1e12
 * The output's first guess is its regulated value. Without it the op at
 * 100 uA fails ngspice's gmin and source stepping at ss, -40 C, 3.7 V with
 * low passives (schematic), and the fallback transient op stops with the
-* output at 2 mV. The guess does not bind: the limit ops hold VOUT at 1.5 V.
+* output at 2.5 mV. The guess does not bind: the limit ops hold VOUT at 1.5 V.
 .nodeset v(vout)=3.3
 
 * output held through 50 mOhm while in limit

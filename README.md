@@ -238,7 +238,9 @@ doc/failures.rst.
 ## 4 Open items
 
 Every row of the specification and every own row is met on the extracted
-array, and both configurations end SIGNOFF PASS. signoff/pending is empty:
+array, and both configurations end SIGNOFF PASS, also with the release
+bars (`signoff run --release` on commit 5211850, the locked files
+compared). signoff/pending is empty:
 the CI time that it held is within 30 minutes (section 3). What remains
 lies beyond the specification:
 

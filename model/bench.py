@@ -45,6 +45,9 @@ BENCH_BLOCKS = {
 }
 STEP_V = 1e-3
 
+# the 50 mOhm through which the limit benches hold VOUT
+SHORT_OHM = 0.05
+
 
 class SimulationError(RuntimeError):
     pass
@@ -133,12 +136,22 @@ def comparator_bench(folder, header, netlist, iref_a, vgate_v, devices=()):
     return found
 
 
+def top_resistor(name):
+    """A resistor's value in Ohm from the top cell, spice/lulldolimit.spice."""
+    for line in (ROOT / "spice" / "lulldolimit.spice").read_text().splitlines():
+        tokens = line.split()
+        if len(tokens) == 4 and tokens[0].upper() == name:
+            return float(tokens[3])
+    raise SimulationError(f"spice/lulldolimit.spice: no resistor {name}")
+
+
 def array_bench(folder, header, netlist, irep_a, vrdrain_v):
     """Replica error and gm / I where the replica carries irep_a."""
-    # RVOUT (36 mOhm) and the 50 mOhm short hold the pass drain at 86 mOhm
-    # times its current
-    vpass = 0.086 * limit.N * irep_a
-    run("array.sp", folder, header, netlist, {"vpass": vpass, "vrdrain": vrdrain_v})
+    # the VOUT strap and the short hold the pass drain at their sum times
+    # its current; the VIN strap sits before the sources
+    vpass = (top_resistor("RVOUT") + SHORT_OHM) * limit.N * irep_a
+    run("array.sp", folder, header, netlist,
+        {"vpass": vpass, "vrdrain": vrdrain_v, "rvinp": top_resistor("RVINP")})
     data = np.loadtxt(folder / "array.txt")
     if data.ndim != 2 or data.shape[1] < 4 or len(data) < 10:
         raise SimulationError(f"{folder}: array sweep incomplete")

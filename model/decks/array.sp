@@ -4,7 +4,7 @@
 .include values.spice
 
 VIN   vin  0 {vdd}
-RVINP vin vinp 0.028
+RVINP vin vinp {rvinp}
 VGATE gate 0 {vdd - 1.7}
 XPASS vinp gate vpass vrep vpass pass_array
 

@@ -412,13 +412,14 @@ while the error amplifier pulls the gate down. With VIN dipped to 2.6,
 2.0, 1.0 and 0 V for 100 us at 1 mA and returning in 10 us, the supply
 current peaks at 62.9 mA at tt, 57.2 mA at ss_cold, 40.5 mA at ss_hot and
 63.9 mA at ff_cold (restart bench, own row restart_peak at most 80 mA,
-extracted array, all four corners in one run), and at 42.8 to 63.7 mA
+extracted array, the run of section 3), and at 42.8 to 63.7 mA
 over the eleven crossings of doc/crossings.rst (make crossings on commit
 99914aa, extracted array). A dip that stays above the falling threshold does not
 lock, and the return from it is the recovery from dropout of section 3.1:
 with VIN at 3.0 V for 50 us and back in 10 us, the supply current peaks at
 103.8 mA with no load at tt (5.0 V) as the output recharges within 4 us
-(one-off deck, schematic blocks with the extracted array). That return is
+(one-off deck on commit 0f50473, schematic blocks with the extracted
+array). That return is
 not held to the limit, and it stays an open item (README, section 4).
 
 6 Port from the article

@@ -750,7 +750,7 @@ each corner at its own supply, not kept in the project.
      - A dip that does not lock leaves the gate at its low rail in
        dropout, and the return comes from below the limit loop's reach.
      - VIN from the corner's supply to 3.0 V in 10 us, held 50 us, back
-       in 10 us: the supply current on the return peaks at 103.8 mA with
+       in 10 us (run again on commit 0f50473 with the same figures): the supply current on the return peaks at 103.8 mA with
        no load and 108.7 mA at 1 mA at tt (5.0 V), 60.6 and 62.4 mA at
        ss_cold (3.7 V), as the output recharges from 3.0 V within 4 us;
        VOUT overshoots to 3.337 V at tt. Open: it is the dropout recovery

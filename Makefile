@@ -7,7 +7,7 @@ PYTHON  ?= python3
 PDK_ROOT ?= /opt/pdk
 SIM     := signoff sim $(CONFIG)
 JOBS    ?= $(shell nproc)
-TYPICAL := function limit quiescent loop_regulation loop_limit loop_replica restart model
+TYPICAL := function limit quiescent loop_regulation loop_limit loop_replica restart recovery model
 
 .PHONY: typical test unit layout signoff pending curves crossings lockout application clean
 
@@ -99,15 +99,15 @@ lockout:
 # Application ranges, outside CI
 # ----------------------------------------------------------------------------
 
-# The extracted set runs one simulation at a time and takes hours.  A failed
-# set still lets the document be written, and the target then fails.
+# The extracted set takes about an hour on 8 cores.  A failed set still lets
+# the document be written, and the target then fails.
 APPLICATION := build/application
 
 application: build/pass_array.gds
 	rm -rf $(APPLICATION)
 	@status=0; \
 	for set in schematic crossing extracted; do \
-		$(PYTHON) scripts/application.py $$set $(APPLICATION)/$$set.toml --run $(APPLICATION)/$$set || status=1; \
+		$(PYTHON) scripts/application.py $$set $(APPLICATION)/$$set.toml --run $(APPLICATION)/$$set --jobs $(JOBS) || status=1; \
 	done; \
 	$(PYTHON) doc/application_tables.py doc/application.rst $(APPLICATION) || exit 1; \
 	exit $$status

@@ -11,9 +11,11 @@ REXT  rext 0 62.5k
 
 XDUT vin 0 vout rext vref ibias lulldolimit
 
-* 1 uF with 20 mOhm, resistive load
-CO   vesr 0 1u
-RESR vout vesr 20m
+* output capacitor and its ESR, 1 uF and 20 mOhm unless a row sets them
+.param cout = 1u
+.param esr = 20m
+CO   vesr 0 {cout}
+RESR vout vesr {esr}
 RL   vout 0 1e12
 
 * current pushed into VOUT, 0 A except in the sink run
@@ -26,8 +28,8 @@ ITEST 0 xdut.xea.n1 dc 0 ac 0
 save v(vout) v(xdut.gate) v(xdut.gea) i(v.xdut.vprg) v(xdut.xea.n1) v(xdut.xea.cx) v(xdut.fb) v(xdut.fba) i(v.xdut.vpfb)
 
 * loop gain at each load, none being 1 TOhm
-* The sweep starts at 1 mHz, because the output pole and the amplifier's
-* own pole both lie below 10 Hz with no load, and the margin needs the loop
+* The sweep starts at 0.1 mHz, because the output pole and the amplifier's
+* own pole both lie below 1 Hz with no load and 10 uF, and the margin needs the loop
 * gain within 90 degrees at the first point.
 foreach load 0 100u 1m 10m 30m
   if $load = 0
@@ -51,12 +53,12 @@ foreach load 0 100u 1m 10m 30m
   echo "iout_{$stem}_ma = $&iout"
   alter @v.xdut.vprg[acmag] = 1
   alter @i.xdut.iprg[acmag] = 0
-  ac dec 20 1m 1g
+  ac dec 20 0.1m 1g
   set file = "{$stem}.v.txt"
   wrdata $file v(xdut.gea) v(xdut.gate) i(v.xdut.vprg)
   alter @v.xdut.vprg[acmag] = 0
   alter @i.xdut.iprg[acmag] = 1
-  ac dec 20 1m 1g
+  ac dec 20 0.1m 1g
   set file = "{$stem}.i.txt"
   wrdata $file v(xdut.gea) v(xdut.gate) i(v.xdut.vprg)
   alter @i.xdut.iprg[acmag] = 0
@@ -79,12 +81,12 @@ foreach ua 5 10 15 20 25 30 35 40 45 50 100 250
   echo "vout_push{$ua}ua_v = $&vpush"
   alter @v.xdut.vpfb[acmag] = 1
   alter @i.xdut.ipfb[acmag] = 0
-  ac dec 20 1m 1g
+  ac dec 20 0.1m 1g
   set file = "push{$ua}ua.v.txt"
   wrdata $file v(xdut.fb) v(xdut.fba) i(v.xdut.vpfb)
   alter @v.xdut.vpfb[acmag] = 0
   alter @i.xdut.ipfb[acmag] = 1
-  ac dec 20 1m 1g
+  ac dec 20 0.1m 1g
   set file = "push{$ua}ua.i.txt"
   wrdata $file v(xdut.fb) v(xdut.fba) i(v.xdut.vpfb)
   alter @i.xdut.ipfb[acmag] = 0

@@ -41,6 +41,8 @@ BLOCKS = {
     "short_start":     "the whole limit path at start-up",
     "uvlo":            "uvlo",
     "restart":         "uvlo and limit_sense, release with the output charged",
+    "recovery":        "error_amp, return from dropout",
+    "loop_capacitor":  "error_amp and divider, 0.47 and 10 uF",
 }
 
 

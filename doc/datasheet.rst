@@ -24,7 +24,10 @@ and a 1 uA bias current come from the chip.
 
 A Miller two-stage error amplifier drives the gate of a 500-unit PMOS pass
 device, and a res_high_po divider of about 50 uA feeds back VOUT and is the
-minimum load. A unity-gain buffer copies VREF onto the REXT pin through an
+minimum load. The amplifier's reference input is a filtered copy of VREF
+that is held just above FB in dropout, so the output comes back from a deep
+dip of VIN within 1% (section 3.1). A unity-gain buffer copies VREF onto
+the REXT pin through an
 NMOS follower in deep n-well, and a 1 uA sink keeps the follower on with the
 pin open. A cascoded PMOS mirror returns half the follower current as
 I_REF, and a reference mirror multiplies it by 23.5 onto the comparator node.
@@ -87,8 +90,8 @@ their schematics with estimated wire loads in the top cell.
      - three 1 uA outputs mirrored from IBIAS
      - 1 uA and its outputs
    * - error_amp
-     - NMOS pair, PMOS second stage, Cc 51 pF with Rz 1.6 MOhm, sink boost,
-       output pull-down
+     - NMOS pair, PMOS second stage, Cc 51 pF with Rz 1.6 MOhm, reference
+       filter with its dropout clamp, sink boost, output pull-down
      - 7 uA tail, 12 uA second stage, about 3 uA recovery
    * - divider
      - 37 res_high_po units, 3.3 V to 1.25 V, end dummies
@@ -170,15 +173,25 @@ figures, with every row met.
 3.1 Line step and recovery from dropout
 -------------------------------------------------------------------------------
 
-The specification holds neither to a limit, so they are shown and not
-judged. Both come from `make curves` (build/curves/line_step with VIN
-stepping between 3.7 and 5.5 V, and build/curves/dropout_recovery with VIN
-falling from 5.0 to 3.0 V and rising back, extracted array) at 30 mA into
-110 Ohm and 1 uF, with I_REXT 20 uA, run on commit 8555734 with the
-lockout and the restart repair. The next table gives the figures. The
-overshoot after dropout, about 2% of VOUT, settles over about 200 us with
-the slow tail of the error amplifier's compensation, whose Rz of 1.6 MOhm
-and Cc of 51 pF have a time constant of 82 us.
+In dropout the error amplifier saturates and the pass gate sits at 0 V.
+The amplifier's reference VREFI is VREF through a 2.5 MOhm and 20 pF filter
+(50 us), and while the gate is below an NMOS threshold a clamp holds VREFI
+45 to 65 mV above FB. When VIN returns, the loop catches VOUT below 3.3 V,
+and VOUT then follows VREFI back to its setpoint. Own row
+recovery_overshoot holds the return to 1% (33 mV): VIN falls from the
+corner's supply to 3.0 V in 10 us, stays 200 us and comes back in 10 us,
+at 1 mA and at 30 mA (recovery bench, section 3 table). The clamp acts only
+once FB is about 25 mV below VREFI, so a shallower dip that leaves VOUT
+within about 60 mV of 3.3 V returns with the overshoot of release 1, up to
+75 mV at tt (doc/failures.rst, 6.15).
+
+The specification holds the line step to no limit, so it is shown and not
+judged. Both rows of the next table come from `make curves`
+(build/curves/line_step with VIN stepping between 3.7 and 5.5 V, and
+build/curves/dropout_recovery with VIN falling from 5.0 to 3.0 V and rising
+back, extracted array) at 30 mA into 110 Ohm and 1 uF, with I_REXT 20 uA,
+run on the circuit of this release. The line steps are 1.5 to 2.1 mV
+larger than with the release 1 amplifier (3.6, 7.1 and 2.1 mV up).
 
 .. list-table::
    :header-rows: 1
@@ -188,21 +201,21 @@ and Cc of 51 pF have a time constant of 82 us.
      - ss_hot
      - ff_cold
    * - VIN 3.7 to 5.5 V in 1 us, VOUT rise (mV)
-     - 3.6
-     - 7.1
-     - 2.1
+     - 5.4
+     - 8.6
+     - 4.2
    * - VIN 5.5 to 3.7 V in 1 us, VOUT fall (mV)
-     - 3.4
-     - 6.4
-     - 2.1
+     - 5.1
+     - 7.8
+     - 4.1
    * - VOUT with VIN at 3.0 V, in dropout (V)
      - 2.89
      - 2.86
      - 2.92
    * - Overshoot after VIN returns from 3.0 to 5.0 V in 10 us (mV)
-     - 69.1
-     - 69.6
-     - 68.1
+     - 0.59
+     - 0.54
+     - 0.62
 
 4 Typical curves
 ===============================================================================
@@ -265,7 +278,9 @@ supply rejection is not in the curve.
 
 .. image:: psrr_corners.png
 
-The line step and the recovery from dropout of section 3.1 are drawn below.
+The line step and the recovery from dropout of section 3.1 are drawn below,
+from the runs that section 3.1 names, not from the run of this section's
+first paragraph; the other curves predate the soft recovery.
 
 .. image:: line_step_corners.png
 
@@ -383,6 +398,21 @@ falls to 41.2 degrees with 1.5 uF and 100 mOhm and to 34.8 degrees with
 should therefore use 1 uF. Outside the range, 4.7 uF with 20 mOhm gives
 34.8 degrees and 1 uF with 1 Ohm 34.5 degrees (schematic).
 
+A 1 uF ceramic keeps about half its value at 3.3 V of bias and at the ends
+of the temperature range, and boards often carry up to 10 uF. Own rows
+hold the loop at 0.47 uF and at 10 uF, each with 5 mOhm, to 45 degrees
+(loop_capacitor bench, the regulation loop's deck with the capacitor
+changed, sign-off run of this release, extracted array). They are not met
+and are pending. With 0.47 uF the 30 mA crossover reaches the Rz-C1 pole,
+and the margin is 27.1 degrees at tt and 17.4 degrees at ss_cold; with
+current pushed in it is 39.6 degrees at ss_cold. With 10 uF the no-load
+crossover falls under the Rz-Cc zero, and the margin is 30.6 degrees at tt
+and 27.3 degrees at ss_hot with no load, 25.1 degrees at ss_hot with
+current pushed in. The loads of 0.1 to 30 mA keep at least 45.7 degrees
+with 10 uF, and no load keeps at least 77.8 degrees with 0.47 uF. A board
+whose capacitor may fall under 1 uF effective, or that carries more than
+2.2 uF, is outside the stated range.
+
 5.5 Power-up
 -------------------------------------------------------------------------------
 
@@ -415,12 +445,13 @@ current peaks at 62.9 mA at tt, 57.2 mA at ss_cold, 40.5 mA at ss_hot and
 extracted array, the run of section 3), and at 42.8 to 63.7 mA
 over the eleven crossings of doc/crossings.rst (make crossings on commit
 99914aa, extracted array). A dip that stays above the falling threshold does not
-lock, and the return from it is the recovery from dropout of section 3.1:
-with VIN at 3.0 V for 50 us and back in 10 us, the supply current peaks at
-103.8 mA with no load at tt (5.0 V) as the output recharges within 4 us
-(one-off deck on commit 0f50473, schematic blocks with the extracted
-array). That return is
-not held to the limit, and it stays an open item (README, section 4).
+lock, and the return from it is the recovery from dropout of section 3.1.
+With VIN at 3.0 V for 50 us and back in 10 us, the supply current peaks at
+77.5 mA with no load and 82.1 mA at 1 mA at tt (5.0 V), against 103.8 and
+108.7 mA before the soft recovery, because the output now recharges only
+to about 3.1 V at once (one-off deck at tt on the circuit of this release,
+schematic blocks with the extracted array; the other corners were not
+run). No row bounds this return, and the limit loop does not act in it.
 
 6 Port from the article
 ===============================================================================

@@ -680,7 +680,9 @@ output capacitor's range, and later steps of release 2 close them.
      - With 0.47 uF and 20 mOhm the regulation loop keeps 32.9 degrees at
        30 mA at tt.
      - Compensation over 0.47 to 10 uF.
-     - Not built; the application-range step.
+     - A load-tracking Rz was built and not kept (section 9). Open: the
+       rows at 0.47 and 10 uF (pm_047u_* and pm_10u_*) are pending with
+       the plain amplifier's figures.
 
 8 Review of the restart repair
 ===============================================================================
@@ -776,3 +778,87 @@ each corner at its own supply, not kept in the project.
      - The 100 us hold spreads with the 50 nA sink.
      - Not run; REG is set again by the first stage within microseconds
        of any return to regulation.
+
+9 Review of the application range
+===============================================================================
+
+Two changes to the error amplifier were reviewed before they were kept, from
+the specification, the architecture and a description of the changes
+alone, by a reviewer asked to break them with concrete cases: a
+load-tracking Rz with a larger Cc, for 0.47 to 10 uF (DR33), and a soft
+recovery from dropout, in which the amplifier's reference is a filtered
+copy of VREF (VREFI) that a clamp holds just above FB while the gate is
+below an NMOS threshold. The reviewer worked by hand and ran nothing. The
+soft recovery is kept. The tracking Rz was built and run, and not kept
+(doc/failures.rst, 3.4 to 3.7), so DR33 stays open. The table gives each
+case with what was run. Runs without a bench name are one-off decks on the
+sign-off netlist (schematic blocks with the extracted array) at tt, not kept
+in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 36 34
+
+   * - Case
+     - Severity
+     - Finding
+     - Run and result
+   * - Rz collapses with N1 at its rail
+     - high
+     - With the amplifier saturated (start-up, a short, dropout) the
+       tracking PMOS sees two diodes' V_SG whatever the load, Rz falls to
+       0.1 to 0.4 MOhm and Cc loads N1, so N1 and the gate slew at the
+       tail current over Cc.
+     - Seen: the first tracking branch overshot 186 mV at tt on the
+       return from dropout (recovery bench). Three patches brought it to
+       9.9 mV, and the branch was then dropped for its operating points
+       at ff_cold (doc/failures.rst, 3.6 and 3.7).
+   * - Mid loads with 0.47 uF
+     - high
+     - If the tracking starts only near 10 mA, Rz stays at 2.4 MOhm at
+       3 to 15 mA and the crossover reaches the Rz-C1 pole.
+     - With the tracking branch, 1 and 10 mA with 0.47 uF kept at least
+       67.3 degrees at tt, ss_cold, ss_hot and ff_cold. Loads of 3, 5 and
+       15 mA were not run. Not kept.
+   * - Shallow dropout inside the dead zone
+     - medium
+     - A dip that leaves VOUT 10 to 60 mV low gets no help from the
+       clamp, so its return overshoots as before.
+     - Seen, and open (doc/failures.rst, 6.15). VIN dipped to 3.25 to
+       3.45 V and back in 10 us: at most 75.1 mV at 1 mA and 68.3 mV at
+       30 mA, against 75.2 and 69.2 mV in release 1 on the same deck.
+   * - Limit loop sees Cc
+     - medium
+     - With N1 at its rail in a short, a low Rz puts Cc on the gate.
+     - With the tracking branch ungated, pm_limit kept at least 76.8
+       degrees at tt, ss_cold and ff_cold. Not kept.
+   * - Pull-down mirror at L 0.5
+     - medium
+     - DIBL and the small first diode move the 40:1 ratio, the hand-over
+       and the no-load current.
+     - The mirror at L 0.5 was part of the tracking attempt and was not
+       kept. No DC sweep was made.
+   * - Supply current in dropout, headroom at Z
+     - low
+     - The sense draws tens of uA in dropout, and Z may leave its mirror
+       short of headroom at ss, -40 C, 3.7 V.
+     - The sense was not kept. With the soft recovery alone, the supply
+       current at 1 mA in dropout (VIN 3.25 V) is 1095.3 uA against
+       1094.9 uA in release 1.
+   * - VREF no longer a gate-only input
+     - low
+     - In dropout and at start-up the clamp draws from VREF through the
+       filter, and the REXT buffer shares VREF.
+     - The clamp's current is at most the comparator's 0.25 uA tail, 2.5
+       mV across the testbenches' 10 kOhm, and only while the gate is
+       below an NMOS threshold. pin_error holds in regulation (at most
+       4.86 mV, ss_hot, sign-off run of this release).
+       Not run with a larger source impedance.
+
+The reviewer's cases that held were the 30 mA crossover with 0.47 uF under
+the tracking branch, 10 uF with no load, an ESR of 0.5 Ohm, the filter's
+arithmetic, quiescent current, the dropout row with the clamp's offset, the
+pin error with DROP low, a slow VIN return, the start-up time with the
+filter, DROP during a short, DROP at fast, hot, low supply, the filter's
+noise at VOUT (about 38 uV rms by hand, no row bounds noise) and the
+switch's injection into VREFI.

@@ -113,6 +113,77 @@ negative below about 1 MHz, because the Rz branch, driven through the second
 stage's gain, swamps it. loop_regulation now removes the Cc branch current and
 reads C1 at 3 MHz, where the result is flat from 1 to 30 MHz.
 
+3.4 Margin with the capacitors that boards carry
+------------------------------------------------
+
+The amplifier (Cc 51 pF, Rz 1.6 MOhm) keeps 27.1 degrees at 30 mA with
+0.47 uF and 5 mOhm at tt, where the crossover reaches 1.05 MHz against the
+Rz-C1 pole at 1.24 MHz, and 30.6 degrees with no load and 10 uF, where the
+crossover falls to 1.13 kHz under the 1.95 kHz zero (loop_regulation with
+the capacitor changed, schematic blocks with the extracted array). The
+crossover spans about 900 times over the loads and capacitors, while a
+fixed Rz and Cc place the zero and the Rz-C1 pole 635 times apart.
+
+A load-tracking Rz was built and run, and not kept. A triode PMOS in series
+with 0.3 MOhm shunted a fixed 2.4 MOhm, its gate set by two diodes fed from
+a 1/4000 sense of the pass current, and Cc rose to 135 pF. With 0.47 uF
+and 10 uF at 5 mOhm every load case kept at least 55 degrees at tt, ss_hot
+and ss_cold except current pushed in at ss_cold with 0.47 uF (3.5), 0.47 uF
+kept 56.8 degrees at ff_cold, and the 1 uF rows held at tt, ss_hot and
+ss_cold. It failed in three ways. At
+ff_cold most of loop_regulation's ops, and ops of the pin, load_step and
+replica benches, no longer solved without ngspice's transient fallback
+(3.7), the loop gain at 1 uF could not be read there, and the sign-off run
+took 31.8 minutes. Its large-signal behaviour needed three patches (3.6).
+The return from a shallow dropout at 30 mA overshot by up to 111.6 mV,
+against 69.2 mV with the plain amplifier (6.15). The amplifier stays as it
+was, and the rows at 0.47 and 10 uF are pending with its figures. The
+netlist of the attempt is not kept in the project.
+
+3.5 Pull-down pole with 0.47 uF
+-------------------------------
+
+Where the pull-down takes over from the pass (5 to 50 uA pushed), the
+pull-down's first mirror diode carries a few nA, and its node with the
+80 um2 gate of the 40:1 mirror makes a pole near 100 kHz. With 0.47 uF and
+the tracking Rz the push crossover rose to 50 to 130 kHz, and the margin
+fell to 40 degrees at tt and 28 degrees at ss_cold. Six variants of the
+chain were run at tt, ss_cold, ss_hot and ff_cold. The same 40:1 mirror at
+L 0.5 with a quarter of the gate (W 0.5 and W 20) gave the best, 43.5
+degrees at ss_cold with 20 uA pushed. Unit copies at W 0.5 raised the
+chain's gain and fell to 5.8 degrees, a 10:1 and 400:1 split fell to 12
+degrees at ss_cold and below zero at ff_cold, a comparator at twice the
+current with a 20:1 mirror gave 36.4 degrees, the L 1 mirror at W 0.5 and
+W 20 left the pull-down short of 250 uA at ff_cold, and a sense of the
+pull-down current fed into the tracking branch made a local loop that
+turned the margin negative at 25 uA pushed.
+
+3.6 Tracking Rz closed on Cc after dropout
+------------------------------------------
+
+The first tracking branch sensed the pass gate alone. On the return from
+dropout the pass is far on, so Rz fell to about 0.2 MOhm while the gate had
+to swing about 4 V, and the swing slowed to the tail's 7 uA over Cc. VOUT
+overshot by 186 mV at tt with 1 mA (recovery bench). With a 0.3 MOhm
+resistor in series with the tracking PMOS, its sense capped at 20 uA, its
+current passed only while XP2 conducts and a 40 us hold after the dropout
+flag, the overshoot was 9.9 mV at tt.
+
+3.7 Operating points with the tracking branch
+---------------------------------------------
+
+With the pass off (current pushed into VOUT) the tracking branch's node Z
+carried no current, and at ff_cold ngspice's gmin and source stepping
+failed at several loads; the fallback transient op, 10 us long by default,
+stopped with VOUT between 2 mV and 1.3 V. A 50 nA sink on Z, a nodeset of
+3.3 V on VOUT and a 5 ms fallback made every op regulate, but one op in two
+at ff_cold then came from the fallback. One-off operating points at
+ff_cold showed that the branch's PMOS between CX and N1 is what stops the
+ladder: without it, or without the whole branch, every op solved. The
+sign-off configuration now gives ngspice's fallback 2 ms in every bench
+(optran), so that a failed ladder ends with the output charged rather
+than at 10 us.
+
 4 Matching loop
 ===============================================================================
 
@@ -413,6 +484,46 @@ every case. The pull-up is now limited to 0.5 uA, twice the keeper's sink,
 and all 75 ops of the bench (five loads at the four corners and eleven
 crossings) solve without the fallback; the full bench set at the four
 corners (run all4) has no transient op in any log.
+
+6.14 Overshoot on the return from dropout
+-----------------------------------------
+
+VIN dipped from the corner's supply to 3.0 V, held 200 us and brought back
+in 10 us overshot VOUT by 46 to 76 mV at the four corners at 1 and 30 mA.
+In dropout the first stage saturates and the gate sits at 0 V. When VIN
+returns the pass is far on, VOUT follows VIN with about 77 mA into the
+output, and the loop reacts only once FB crosses VREF. A gate floor at VIN
+less 1.9 to 2.2 V (a one-off deck) only brought it to 37 to 56 mV. The
+amplifier's reference is now VREF filtered to VREFI, and while the gate is
+below an NMOS threshold a clamp holds VREFI 45 to 65 mV above FB, so the
+loop catches VOUT below 3.3 V and VOUT then follows VREFI's 50 us recovery.
+The overshoot is now 0.68 to 2.69 mV at the four corners (recovery bench).
+
+6.15 Return from a shallow dropout
+----------------------------------
+
+The soft recovery acts only once FB is about 25 mV below VREFI, so a dip
+that leaves VOUT within about 60 mV of 3.3 V returns as before, and one a
+little deeper gets only part of the help. VIN dipped from 5.0 V to a
+bottom between 3.25 and 3.45 V for 200 us and brought back in 10 us
+(one-off deck at tt, schematic blocks with the extracted array) gave the
+overshoots of the next table, beside release 1 on the same deck.
+
+======  ================  ===========  ===========  =================  ===========  ===========
+Bottom  VOUT low, 1 mA    1 mA         Release 1    VOUT low, 30 mA    30 mA        Release 1
+(V)     (mV)              (mV)         (mV)         (mV)               (mV)         (mV)
+======  ================  ===========  ===========  =================  ===========  ===========
+3.25    57.6              75.1         75.2         158.9              30.0         68.9
+3.30    11.3              24.8         24.6         109.0              67.1         69.2
+3.35    1.1               3.3          1.9          59.2               68.3         68.6
+3.40    0.6               2.0          0.7          17.1               40.1         41.5
+3.45    0.5               1.8          0.5          9.4                22.4         21.8
+======  ================  ===========  ===========  =================  ===========  ===========
+
+A clamp cannot hold VREFI below FB in dropout without letting the
+amplifier leave saturation, so a cure must shorten the catch itself, and
+it is open. The tracking Rz of 3.4 made these returns worse at 30 mA (up
+to 111.6 mV at 3.30 V).
 
 7 Benches
 ===============================================================================

@@ -68,8 +68,8 @@ class Variant:
 
 
 def microfarads(value):
-    whole, part = f"{value:.1f}".split(".")
-    return f"{whole}u{part}" if part != "0" else f"{whole}u"
+    whole, _, part = f"{value:g}".partition(".")
+    return f"{whole}u{part}" if part else f"{whole}u"
 
 
 def output(cap_uf, esr_ohm, role, sets):
@@ -216,10 +216,10 @@ def configuration(own, locked, name):
 # Running
 # ----------------------------------------------------------------------------
 
-def run(config, out, name, benches, corner_names):
-    """One signoff sim over every bench and corner, one simulation at a time."""
+def run(config, out, name, benches, corner_names, jobs):
+    """One signoff sim over every bench and corner."""
     command = ["signoff", "sim", str(config), *benches, "--corner", ",".join(corner_names),
-               "--samples", "0", "-j", "1", "--out", str(out)]
+               "--samples", "0", "-j", str(jobs), "--out", str(out)]
     if name != "extracted":
         command.append("--schematic")
     log = out.parent / f"{out.name}.log"
@@ -237,6 +237,7 @@ def main():
     parser.add_argument("set", choices=["schematic", "extracted", "crossing"])
     parser.add_argument("config", help="configuration to write")
     parser.add_argument("--run", metavar="OUT", help="then run every bench of the set into OUT")
+    parser.add_argument("--jobs", type=int, default=1, help="simulations at once")
     args = parser.parse_args()
 
     own, locked = crossings.load()
@@ -255,7 +256,7 @@ def main():
     out = Path(args.run)
     out.parent.mkdir(parents=True, exist_ok=True)
     names = [corner["name"] for corner in corners(locked, args.set)]
-    return run(config, out, args.set, benches, names)
+    return run(config, out, args.set, benches, names, args.jobs)
 
 
 if __name__ == "__main__":

@@ -12,7 +12,7 @@ XNT   TAIL IB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=28 l=4 ad=8.12 as=8.12 p
 
 * input pair, weak inversion for gm1 of about 60 uS
 XNA   N1   FB   TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8  as=5.8  pd=40.58 ps=40.58
-XNB   N2   VREF TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8  as=5.8  pd=40.58 ps=40.58
+XNB   N2   VREFI TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8  as=5.8  pd=40.58 ps=40.58
 
 * mirror load
 XPB   N2   N2   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=8  l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -73,6 +73,45 @@ XNPO  VOUT DP   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=1 ad=58    as=58  
 * the clamp holds the gate at VIN against nothing. LOCK needs no bias, and
 * XNL wins over the bias block from about 1 V of VIN.
 XNL   IB   LOCK VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2   l=1 ad=0.58  as=0.58  pd=4.58   ps=4.58
+
+* ----------------------------------------------------------------------------
+* Soft recovery from dropout
+* ----------------------------------------------------------------------------
+
+* reference filter, 2.5 MOhm and 20 pF for 50 us
+* On the return from dropout the loop overshoots VREFI's setpoint by about
+* 25 mV on FB, and that error decays with the 82 us of Rz and Cc. VREFI must
+* rise no faster, or the error lands on top of 3.3 V.
+XRF   VREF  VREFI VSS sky130_fd_pr__res_high_po w=0.35 l=2760
+XCRF  VREFI VSS   sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+* dropout flag, high while the gate is below an NMOS threshold
+* The gate stays above 1.9 V in regulation at 3.7 V and 30 mA, and falls
+* to 0 V only in dropout or at start-up. A short or a load step, where the
+* limit or the loop holds the gate up, keeps its recovery unchanged.
+XPDF  DROP  PB    VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1   l=4 ad=0.29  as=0.29  pd=2.58   ps=2.58
+XNDF  DROP  GATE  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
+
+* comparator, 0.25 uA tail
+XPKT  KT    PB    VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1   l=4 ad=0.29  as=0.29  pd=2.58   ps=2.58
+XPKA  KA    FB    KT  VIN sky130_fd_pr__pfet_g5v0d10v5 w=2   l=2 ad=0.58  as=0.58  pd=4.58   ps=4.58
+XPKB  KB    VREFI KT  VIN sky130_fd_pr__pfet_g5v0d10v5 w=2   l=2 ad=0.58  as=0.58  pd=4.58   ps=4.58
+
+* dead zone
+* XNKA carries the FB side's current less twice the VREFI side's, so the
+* clamp stays off until FB is about 25 mV below VREFI. Short of that, XNKM
+* holds KA near VSS and XNCM has no gate drive.
+XNKB  KB    KB    VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2   l=2 ad=0.58  as=0.58  pd=4.58   ps=4.58
+XNKM  KA    KB    VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2   l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNKA  KA    KA    VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2   l=2 ad=0.58  as=0.58  pd=4.58   ps=4.58
+
+* clamp, VREFI held 45 to 65 mV above FB while DROP is high
+* The offset keeps the error amplifier saturated in dropout, so the gate,
+* the sink boost and REG behave as they would without the clamp. XNCS is a
+* switch, L 4 for a few pA at 125 C, because any current left in VREFI in
+* regulation moves VOUT by 2.5 MOhm times that current.
+XNCM  CS    KA    VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2   l=2 ad=0.58  as=0.58  pd=4.58   ps=4.58
+XNCS  VREFI DROP  CS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=4 ad=0.29  as=0.29  pd=2.58   ps=2.58
 
 * ----------------------------------------------------------------------------
 * Regulation flag

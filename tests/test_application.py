@@ -31,6 +31,11 @@ def test_value_replaced_and_nodes_kept():
     assert "RESR  vout vesr 500m\n" in text
 
 
+@pytest.mark.parametrize("value, name", [(0.47, "0u47"), (10.0, "10u"), (2.2, "2u2"), (1.0, "1u")])
+def test_capacitor_names_keep_every_digit(value, name):
+    assert application.microfarads(value) == name
+
+
 def test_element_name_is_not_a_prefix():
     text = "* title\nCOUT a b 1p\nCO a 0 1u\n"
     assert "COUT a b 1p" in application.replace_value(text, "CO", "2u", "deck")

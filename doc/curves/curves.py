@@ -497,7 +497,7 @@ def plot_line_step(out, doc):
 
 def plot_dropout_recovery(out, doc):
     plot_supply_steps(out, doc, "dropout_recovery",
-                      "VIN 5 to 3 V and back in 10 us at 30 mA, no specification row",
+                      "VIN 5 to 3 V and back in 10 us at 30 mA",
                       "dropout_recovery_corners.png")
 
 

@@ -106,7 +106,7 @@ array, run uvlo_tt_x of section 5).
 | Block        | Function | Current |
 |--------------|----------|---------|
 | bias         | four 1 uA outputs mirrored from IBIAS | 1 uA and its outputs |
-| error_amp    | NMOS pair, PMOS second stage with a 12 uA sink, Cc 51 pF with Rz 1.6 MOhm, sink boost, output pull-down | 7 uA tail, 12 uA second stage, about 3 uA recovery |
+| error_amp    | NMOS pair, PMOS second stage with a 12 uA sink, Cc 51 pF with Rz 1.6 MOhm, reference filter with its dropout clamp, sink boost, output pull-down | 7 uA tail, 12 uA second stage, about 4 uA recovery |
 | divider      | 37 res_high_po units, 3.3 V to 1.25 V, end dummies | 50 uA |
 | pass_array   | 500 pass units and 2 replica units of W 8 um, L 1 um, 98 dummies, drawn (datasheet section 8) | none |
 | limit_buffer | REXT buffer, pin sink, follower current cap from equal units, cascoded return mirror, follower well diodes | 21 uA pin, 10.5 uA return, 3 uA |
@@ -118,9 +118,13 @@ array, run uvlo_tt_x of section 5).
 Every bench of signoff/lulldolimit.toml simulates the extracted pass array
 with the other blocks on their schematics (the uvlo and return_mirror
 benches hold no pass array and are schematic). The tt and worst-corner
-columns come from the `signoff run signoff/lulldolimit.toml` of `.ci/run` on
-a fresh clone of commit bb81e71 with an empty HOME (2026-12-25), which ends
-SIGNOFF PASS (36 of 36 rows, both goals and both planted faults). The tt column is the typical corner (tt, 5.0 V, 27 C), and the
+columns of the rows above recovery_overshoot come from the `signoff run
+signoff/lulldolimit.toml` of `.ci/run` on a fresh clone of commit bb81e71
+with an empty HOME (2026-12-25), before the soft recovery, which ended
+SIGNOFF PASS (36 of 36 rows, both goals and both planted faults). The rows
+from recovery_overshoot down come from `signoff run` on the circuit of this
+release, in which every row above it was met again (39 of 43 rows, the four
+pending ones unmet, both goals). The tt column is the typical corner (tt, 5.0 V, 27 C), and the
 worst-corner column gives the value nearest the limit over tt, ss_hot,
 ss_cold and ff_cold. Mismatch rows use 30 fixed-seed samples (100 for the
 spread), at tt unless the row lists its corners. The crossing column gives
@@ -170,6 +174,13 @@ for every row.
 | uvlo_fall_mismatch (own) | uvlo | 2.45 to 3.15 V, 30 samples | 2.744 to 2.776 V | 2.742 V (ss_hot sample 8) |  |  |
 | uvlo_hysteresis_mismatch (own) | uvlo | at least 0.45 V, 30 samples | 0.5308 to 0.5396 V | 0.5276 V (ss_hot sample 25) |  |  |
 | restart_peak (own) | restart | at most 80 mA | 62.93 mA | 63.92 mA (ff_cold) | 63.7 mA | extracted |
+| recovery_overshoot (own) | recovery | at most 33 mV | 2.173 mV | 2.693 mV (ss_hot) | not run | |
+| pm_047u_load (own, pending) | loop_capacitor, 0.47 uF, 5 mOhm | at least 45 deg | 27.14 deg | 17.4 deg (ss_cold) | not run | |
+| pm_047u_no_load (own) | loop_capacitor, 0.47 uF, 5 mOhm | at least 45 deg | 80.19 deg | 77.76 deg (ss_hot) | not run | |
+| pm_047u_push (own, pending) | loop_capacitor, 0.47 uF, 5 mOhm | at least 45 deg | 48.96 deg | 39.64 deg (ss_cold) | not run | |
+| pm_10u_load (own) | loop_capacitor, 10 uF, 5 mOhm | at least 45 deg | 48.42 deg | 45.73 deg (ss_hot) | not run | |
+| pm_10u_no_load (own, pending) | loop_capacitor, 10 uF, 5 mOhm | at least 45 deg | 30.56 deg | 27.29 deg (ss_hot) | not run | |
+| pm_10u_push (own, pending) | loop_capacitor, 10 uF, 5 mOhm | at least 45 deg | 28.87 deg | 25.09 deg (ss_hot) | not run | |
 | model_sigma (stretch) | model | none | 1.20% predicted | | | |
 | model_sigma_ratio (goal) | model, limit | 0.75 to 1.25 | 0.978 | | | |
 | return_mirror (own) | return_mirror | within 1% | 0.0328 % | 0.08136 % (ff_cold) | | |
@@ -188,12 +199,13 @@ The project needs ngspice 45, Magic 8.3, the SKY130 kit (sky130A) under
 PDK_ROOT, Python 3 with numpy, scipy, pytest and matplotlib (and the klayout
 module for the layout picture), GNU make, and the
 sign-off command `signoff`, which judges every row. Only a last line of
-SIGNOFF PASS from `signoff run` is signed off, and both configurations end
-there.
+SIGNOFF PASS from `signoff run` is signed off. The drawn array's
+configuration ends there; the regulator's ends SIGNOFF OPEN while the rows
+of section 4 are pending.
 
 The main job draws the pass array, simulates the whole regulator at
 typical in one `signoff sim` call that runs the function, limit, quiescent,
-loop, restart and model benches side by side on the cores, and prints each
+loop, restart, recovery and model benches side by side on the cores, and prints each
 bench's figures and each row's verdict. It exits non-zero when a bench
 fails. On a fresh clone of commit bb81e71 with an empty HOME it took 172 s
 on this machine's 8 cores (2026-12-25).
@@ -237,22 +249,25 @@ doc/failures.rst.
 
 ## 4 Open items
 
-Every row of the specification and every own row is met on the extracted
-array, and both configurations end SIGNOFF PASS, also with the release
-bars (`signoff run --release` on commit 5211850, the locked files
-compared). signoff/pending is empty:
-the CI time that it held is within 30 minutes (section 3). What remains
-lies beyond the specification:
+Every row of the specification is met on the extracted array. The own rows
+at 0.47 and 10 uF are not, and signoff/pending lists them with their
+figures, so `signoff run` on the regulator ends SIGNOFF OPEN:
 
-- A dip of VIN that stays above the lockout's falling threshold, to 3.0 V
-  for 50 us, leaves the gate at its low rail in dropout, and the return is
-  not held to the limit: the supply current peaks at 103.8 mA with no load
-  at tt as the output recharges (datasheet section 5.5, one-off deck,
-  schematic blocks with the extracted array). Release 1 had the same peak.
-  The cure is the recovery from dropout of the application-range step.
+- With 0.47 uF the regulation loop keeps 17.4 to 61.6 degrees at 30 mA
+  over the corners, and with 10 uF 27.3 to 40.1 degrees with no load. A
+  load-tracking Rz with a larger Cc met these ends at three corners and
+  was not kept, because the regulator's operating points at ff_cold no
+  longer solved without ngspice's transient fallback and a shallow dropout
+  returned worse (doc/failures.rst, 3.4 to 3.7). The stated output range
+  stays 1 to 2.2 uF (datasheet section 5.4).
+- A dip of VIN that leaves VOUT within about 170 mV of 3.3 V gets little or
+  no help from the soft recovery, and its return overshoots by up to 75 mV
+  at tt, as in release 1 (doc/failures.rst, 6.15).
+- make application, make crossings and the typical curves other than the
+  line step and the recovery from dropout were not run again after the
+  soft recovery.
 - A hard short from no-load regulation peaks at up to 155.5 mA (ss_cold)
   for the limit loop's first microseconds before it settles at the limit
   (doc/design_review.rst, section 8), as in release 1.
-- A fold-back limit driven by the feedback voltage, an output range above
-  1 uF that keeps 45 degrees at every crossing as well as at the four
-  corners (datasheet section 5.4), and the drawing of the other blocks.
+- A fold-back limit driven by the feedback voltage and the drawing of the
+  other blocks.

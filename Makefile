@@ -99,8 +99,9 @@ lockout:
 # Application ranges, outside CI
 # ----------------------------------------------------------------------------
 
-# The extracted set takes about an hour on 8 cores.  A failed set still lets
-# the document be written, and the target then fails.
+# Each set runs JOBS simulations at once; one at a time the target took
+# about 2 hours.  A failed set still lets the document be written, and the
+# target then fails.
 APPLICATION := build/application
 
 application: build/pass_array.gds

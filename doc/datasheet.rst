@@ -584,16 +584,22 @@ kit's combined library that signoff uses it is not: its two internal
 resistors are plain ngspice resistors, and a res_high_po alone in a .noise
 run gives exactly 4kTR at all four corners. The model checks this at every
 run with the same header and adds a 4kT/R noise current beside each of the
-43 poly resistors only where the kit is silent, and fails where it is partly
+44 poly resistors only where the kit is silent, and fails where it is partly
 noisy. As a check of the divider, its own output noise from the run is
 compared with the hand sum sqrt(4kT x R_top || R_bot) x VOUT / VFB at
 10 Hz, and a run more than 10% off fails. The model table of section 7.1
 gives both.
 
-The error amplifier's input pair gives 82 to 86% of the integrated noise and
-its mirror load 10 to 13%, mostly flicker noise. The poly resistors, almost
-all of it the divider, give 0.5 to 0.7% of the density at 1 kHz and 14 to
-17% at 100 kHz.
+The reference filter's 2.5 MOhm (section 3.1) reaches VOUT through the
+loop's gain of 2.64 below its 3 kHz corner, and the poly resistors now give
+44 to 49% of the density at 1 kHz and 28 to 33% of the integrated noise over
+the corners, almost all of it that resistor. From 10 Hz to 100 kHz the
+output noise at tt is 72.4 uV rms with it and 60.4 uV rms without the poly
+resistors' noise, against 61.9 uV rms before the filter (model bench of the
+.ci/run of commit 764232f, and of commit bb81e71). The rest comes mostly
+from the error amplifier's input pair and its mirror load, as flicker
+noise. No row of the specification bounds the noise; a larger filter
+capacitor with a smaller resistor would lower it.
 
 8 Layout
 ===============================================================================

@@ -755,11 +755,13 @@ each corner at its own supply, not kept in the project.
        in 10 us (run again on commit 0f50473 with the same figures): the supply current on the return peaks at 103.8 mA with
        no load and 108.7 mA at 1 mA at tt (5.0 V), 60.6 and 62.4 mA at
        ss_cold (3.7 V), as the output recharges from 3.0 V within 4 us;
-       VOUT overshoots to 3.337 V at tt. Open: it is the dropout recovery
-       of the application-range step, which brings the gate out of its
-       low rail. Release 1 on the same deck peaks at 101.1 and 107.4 mA
-       at tt and 59.95 and 61.7 mA at ss_cold, so the fault was there
-       before the repair, which adds 0.6 to 2.7 mA to it.
+       VOUT overshoots to 3.337 V at tt. Release 1 on the same deck
+       peaks at 101.1 and 107.4 mA at tt and 59.95 and 61.7 mA at
+       ss_cold, so the fault was there before the repair, which adds 0.6
+       to 2.7 mA to it. With the soft recovery of section 9 the same deck
+       peaks at 77.5 and 82.1 mA at tt and VOUT reaches 3.305 V (ss_cold
+       not run again). The gate still leaves its low rail only after the
+       return, and no row bounds this current.
    * - Pull-up on fast line steps
      - low
      - XPUR, which lifts LOCK on a fast fall, could act on a fast line

@@ -122,9 +122,11 @@ columns of the rows above recovery_overshoot come from the `signoff run
 signoff/lulldolimit.toml` of `.ci/run` on a fresh clone of commit bb81e71
 with an empty HOME (2026-12-25), before the soft recovery, which ended
 SIGNOFF PASS (36 of 36 rows, both goals and both planted faults). The rows
-from recovery_overshoot down come from `signoff run` on the circuit of this
-release, in which every row above it was met again (39 of 43 rows, the four
-pending ones unmet, both goals). The tt column is the typical corner (tt, 5.0 V, 27 C), and the
+from recovery_overshoot down come from the same run of `.ci/run` on a fresh
+clone of commit 764232f with an empty HOME (2026-12-25), with the soft
+recovery, which ends SIGNOFF OPEN: 39 of 43 rows met, the four pending ones
+not, both goals and both planted faults. The datasheet (doc/datasheet.rst,
+section 3) gives that run's figures for every row. The tt column is the typical corner (tt, 5.0 V, 27 C), and the
 worst-corner column gives the value nearest the limit over tt, ss_hot,
 ss_cold and ff_cold. Mismatch rows use 30 fixed-seed samples (100 for the
 spread), at tt unless the row lists its corners. The crossing column gives
@@ -132,8 +134,6 @@ the worst value over the eleven crossings of doc/crossings.rst from `make
 crossings` on commit 99914aa, with the undervoltage lockout and the
 restart repair. Its source is the extraction for the benches that the
 array bears on and the schematic for the others, as the source column says.
-The datasheet (doc/datasheet.rst, section 3) gives the same run's figures
-for every row.
 
 | Row | Bench | Limit | tt | Worst corner | Worst crossing | Source of crossing |
 |-----|-------|-------|----|--------------|----------------|--------------------|
@@ -207,17 +207,19 @@ The main job draws the pass array, simulates the whole regulator at
 typical in one `signoff sim` call that runs the function, limit, quiescent,
 loop, restart, recovery and model benches side by side on the cores, and prints each
 bench's figures and each row's verdict. It exits non-zero when a bench
-fails. On a fresh clone of commit bb81e71 with an empty HOME it took 172 s
-on this machine's 8 cores (2026-12-25).
+fails. On a fresh clone of commit 764232f with an empty HOME it took 155 s
+on this machine's 8 cores and exited 0 with 19 rows met and 2 stretch rows
+measured (2026-12-25).
 
     make typical
 
 The tests are what CI runs: the post-script unit tests, the pass array's
 GDS from layout/pass_array.tcl, `signoff run` on each configuration in
 signoff/ (the regulator, and the drawn array alone), and the pending list.
-The whole of `.ci/run` on a fresh clone of commit bb81e71 with an empty
-HOME took 966 s (16.1 minutes) on this machine's 8 cores with nothing else
-running (2026-12-25), within the 30 minutes that CI aims at. An earlier
+The whole of `.ci/run` on a fresh clone of commit 764232f with an empty
+HOME took 1198 s (20.0 minutes) on this machine's 8 cores with nothing else
+running (2026-12-25), within the 30 minutes that CI aims at; the rows at
+0.47 and 10 uF added 8 loop runs to the 966 s of commit bb81e71. An earlier
 figure of 2624 s for commit e1a98dc was not reproduced: a fresh clone of
 that commit took 859 s on an idle machine. The longest runs are loop_regulation on the extracted array,
 short_start with its two 10 ms ramps and the 100 mismatch samples of the

@@ -43,13 +43,14 @@ JOBS_PER_CROSSING  = 2
 BENCHES = [
     "quiescent", "loop_regulation", "load_burst", "dropout", "pin",
     "loop_buffer", "replica", "loop_limit", "loop_replica", "limit",
-    "limit_pin", "short_start", "uvlo", "restart",
+    "limit_pin", "short_start", "uvlo", "restart", "recovery", "loop_capacitor",
 ]
 
 # On the extracted array, the benches that the array touches run at every
 # crossing and the limit benches at the worst schematic crossings of their
 # rows.
-EXTRACTED_BENCHES = ["dropout", "replica", "loop_regulation", "loop_replica", "restart"]
+EXTRACTED_BENCHES = ["dropout", "replica", "loop_regulation", "loop_replica", "restart",
+                     "loop_capacitor"]
 WORST_BENCHES = ["limit", "limit_pin"]
 
 

@@ -219,7 +219,9 @@ signoff/ (the regulator, and the drawn array alone), and the pending list.
 The whole of `.ci/run` on a fresh clone of commit 764232f with an empty
 HOME took 1198 s (20.0 minutes) on this machine's 8 cores with nothing else
 running (2026-12-25), within the 30 minutes that CI aims at; the rows at
-0.47 and 10 uF added 8 loop runs to the 966 s of commit bb81e71. An earlier
+0.47 and 10 uF added 8 loop runs to the 966 s of commit bb81e71. A fresh
+clone of commit 0689439, which adds as_printed to the recovery bench, was
+green in 1710 s with `make crossings` running beside it. An earlier
 figure of 2624 s for commit e1a98dc was not reproduced: a fresh clone of
 that commit took 859 s on an idle machine. The longest runs are loop_regulation on the extracted array,
 short_start with its two 10 ms ramps and the 100 mismatch samples of the
@@ -265,9 +267,19 @@ figures, so `signoff run` on the regulator ends SIGNOFF OPEN:
 - A dip of VIN that leaves VOUT within about 170 mV of 3.3 V gets little or
   no help from the soft recovery, and its return overshoots by up to 75 mV
   at tt, as in release 1 (doc/failures.rst, 6.15).
-- make application, make crossings and the typical curves other than the
-  line step and the recovery from dropout were not run again after the
-  soft recovery.
+- At the crossings the rows at 0.47 and 10 uF fall further, down to 11.3
+  degrees at 30 mA with 0.47 uF (sf_cold_5v5) and 17.7 degrees with 5 to
+  10 uA pushed in and 10 uF (ss_hot_low), and pm_10u_load, met at the four
+  corners, misses there too (33.3 degrees at ss_hot_low). These come from
+  `make crossings` on commit 0689439, stopped before its end: the
+  schematic array ran at all eleven crossings and the extracted array at
+  eight (fs_cold_5v5, fs_hot_3v7 and fs_hot_5v5 not run), so
+  doc/crossings.rst was not rewritten and still gives the run before the
+  soft recovery. recovery_overshoot is at most 13.1 mV over the eleven
+  crossings (ss_hot_low, schematic array), and at fs_cold_5v5 its 0.90 mV
+  was refused as a unit slip, which the bench's as_printed now allows.
+- make application and the typical curves other than the line step and
+  the recovery from dropout were not run again after the soft recovery.
 - A hard short from no-load regulation peaks at up to 155.5 mA (ss_cold)
   for the limit loop's first microseconds before it settles at the limit
   (doc/design_review.rst, section 8), as in release 1.

@@ -50,7 +50,7 @@ BENCHES = [
 # crossing and the limit benches at the worst schematic crossings of their
 # rows.
 EXTRACTED_BENCHES = ["dropout", "replica", "loop_regulation", "loop_replica", "restart",
-                     "loop_capacitor"]
+                     "recovery", "loop_capacitor"]
 WORST_BENCHES = ["limit", "limit_pin"]
 
 

@@ -60,7 +60,7 @@ build/pass_array.gds: layout/pass_array.tcl
 # ----------------------------------------------------------------------------
 
 # The noise curve reads the noise_density.csv of the model bench's tt run.
-CURVES     := limit pin loop_regulation load_step startup short short_start load_burst psrr line_step dropout_recovery noise
+CURVES     := limit pin loop_regulation loop_capacitor load_step startup short short_start load_burst psrr line_step dropout_recovery noise
 CURVES_OUT := build/curves
 NOISE_CSV  := $(CURVES_OUT)/model/spec/model/tt/noise/noise_density.csv
 

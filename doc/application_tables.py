@@ -240,6 +240,20 @@ def stated(records, lines):
         if value < application.MARGIN:
             unmet.append(f"{nominal.name} (schematic) {value:.2f} deg in {loop} at {corner}")
 
+    beyond = []
+    for variant in application.VARIANTS:
+        if variant.role != "beyond" or "CO" not in variant.lines or "schematic" not in variant.sets:
+            continue
+        found = worst(records["schematic"], variant)
+        if found is not None and found[0] < application.MARGIN:
+            beyond.append(f"{variant.name} ({found[0]:.2f} degrees, {found[2]}, {found[3]})")
+    if beyond:
+        lines += paragraph(
+            "Outside the stated ranges the regulation loop falls below 45 degrees at "
+            "the sign-off corners with " + join(beyond) + " on the schematic (section 3.1). "
+            "A 1 uF ceramic can present 0.47 uF at its bias and temperature ends, so these "
+            "margins are open items of the regulator, not only of the board.")
+
     crossing = records["crossing"]
     below = []
     for variant in application.in_set("crossing"):
@@ -262,8 +276,8 @@ def method(records, lines):
         "changed, and for the pin variants the list of REXT currents of loop_buffer. "
         "scripts/application.py writes the copies to build/application/benches and a "
         "configuration for each set to build/application, from signoff/lulldolimit.toml "
-        "and its locked corners, and runs each set through one signoff sim, one "
-        "simulation at a time. Each run's deck, log and loop files are in its own "
+        "and its locked corners, and runs each set through one signoff sim with as many "
+        "simulations at once as make's JOBS gives. Each run's deck, log and loop files are in its own "
         "folder, named in the tables below.")
     lines += paragraph(
         "The schematic set simulates the pass array as its schematic (one instance of "

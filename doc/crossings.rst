@@ -66,7 +66,9 @@ Bench            Block
 ===============  ====================
 quiescent        bias
 loop_regulation  error_amp, divider
+loop_capacitor   error_amp, divider, with 0.47 and 10 uF
 load_burst       error_amp, divider
+recovery         error_amp, return from dropout
 dropout          pass_array
 pin              limit_buffer
 loop_buffer      limit_buffer
@@ -113,9 +115,10 @@ crossing, writes its spec/table.md under build/signoff/crossings/CROSSING,
 and prints the figures of every bench, load_burst among them, into
 CROSSING.log beside it.
 The target fails when a row is missed or a run fails, after the record has
-been written. The schematic run took 4.6 minutes and the extracted run 18.2
-minutes on 8 cores, of which each run used four, on commit 99914aa with
-the undervoltage lockout and the restart repair.
+been written. The schematic run took 9.2 minutes and the extracted run 45.4
+minutes on 8 cores, of which each run used four while other simulations
+held three, on the circuit of commit 816d995 with the soft recovery from
+dropout.
 
 The source of section 4 is the schematic of every block (``spice/*.spice``)
 with the top cell's wire loads outside the pass array: the resistances of
@@ -131,7 +134,8 @@ The same target then writes build/crossings_extracted.toml, which adds the
 drawn pass_array (layout/pass_array.tcl, extracted by Magic with
 capacitance only) as signoff/lulldolimit.toml does, and runs on it the
 benches that the array bears on: dropout, replica, loop_regulation,
-loop_replica and restart at every crossing, and limit and limit_pin at the crossings that gave the
+loop_replica, restart, recovery (which drives the array into dropout) and
+loop_capacitor at every crossing, and limit and limit_pin at the crossings that gave the
 lowest and the highest figure of each bounded limit row in section 4. The
 extracted array has 600 transistors, each with its own mismatch draw, and
 about 0.9 pF from GATE to VIN and 0.6 pF from GATE to VOUT in its wiring.
@@ -158,17 +162,17 @@ The next table gives each row of the quiescent bench at every crossing.
 Crossing     quiescent (uA)
 ===========  =================
 Limit        max 150 (tt only)
-ss_cold_low  137.5
-ss_hot_low   132.54
-ff_hot_high  116.55
-sf_cold_3v7  126.38
-sf_cold_5v5  135.02
-sf_hot_3v7   122.54
-sf_hot_5v5   129.8
-fs_cold_3v7  128.48
-fs_cold_5v5  133.7
-fs_hot_3v7   123.95
-fs_hot_5v5   128.92
+ss_cold_low  138.16
+ss_hot_low   133.18
+ff_hot_high  117.31
+sf_cold_3v7  127.12
+sf_cold_5v5  135.88
+sf_hot_3v7   123.24
+sf_hot_5v5   130.58
+fs_cold_3v7  129.13
+fs_cold_5v5  134.44
+fs_hot_3v7   124.58
+fs_hot_5v5   129.63
 ===========  =================
 
 Row quiescent binds at tt only, so it is printed here and gates nothing.
@@ -182,17 +186,17 @@ The next table gives each row of the loop_regulation bench at every crossing.
 Crossing     pm_regulation (deg)  pm_no_load (deg)  pm_push (deg)
 ===========  ===================  ================  =============
 Limit        min 45               min 45            min 45
-ss_cold_low  75.59                72.79             50.09
-ss_hot_low   74.36                57.18             48.65
-ff_hot_high  79.61                67.78             69.04
-sf_cold_3v7  71.82                76.86             64.19
-sf_cold_5v5  60.78                65.21             69.28
-sf_hot_3v7   79.19                63.34             61.25
-sf_hot_5v5   72.79                71.41             71.79
-fs_cold_3v7  70.85                77.37             56.73
-fs_cold_5v5  58.81                77.6              58.56
-fs_hot_3v7   79.42                63.81             59.35
-fs_hot_5v5   71.27                62.9              70.48
+ss_cold_low  75.68                72.73             50.07
+ss_hot_low   74.3                 57.11             48.59
+ff_hot_high  79.66                67.72             69.05
+sf_cold_3v7  71.9                 76.82             64.21
+sf_cold_5v5  60.85                65.24             69.3
+sf_hot_3v7   79.16                63.28             61.19
+sf_hot_5v5   72.86                71.4              71.8
+fs_cold_3v7  70.94                77.33             56.67
+fs_cold_5v5  58.87                77.56             58.59
+fs_hot_3v7   79.39                63.75             59.29
+fs_hot_5v5   71.34                62.84             70.46
 ===========  ===================  ================  =============
 
 4.3 load_burst (error_amp and divider)
@@ -204,17 +208,17 @@ The next table gives each row of the load_burst bench at every crossing.
 Crossing     burst_dip (mV)
 ===========  ==============
 Limit        max 100
-ss_cold_low  17.437
-ss_hot_low   39.937
-ff_hot_high  30.461
-sf_cold_3v7  15.231
-sf_cold_5v5  13.433
-sf_hot_3v7   33.73
-sf_hot_5v5   27.167
-fs_cold_3v7  14.211
-fs_cold_5v5  12.688
-fs_hot_3v7   37.191
-fs_hot_5v5   26.386
+ss_cold_low  17.486
+ss_hot_low   39.663
+ff_hot_high  30.962
+sf_cold_3v7  15.212
+sf_cold_5v5  13.252
+sf_hot_3v7   33.77
+sf_hot_5v5   27.117
+fs_cold_3v7  14.193
+fs_cold_5v5  12.718
+fs_hot_3v7   36.595
+fs_hot_5v5   26.508
 ===========  ==============
 
 4.4 dropout (pass_array)
@@ -226,15 +230,15 @@ The next table gives each row of the dropout bench at every crossing.
 Crossing     dropout (mV)           rdrain_error (mV)
 ===========  =====================  =================
 Limit        max 300 (ss_hot only)  -20 to 20
-ss_cold_low  87.403                 0.4242
+ss_cold_low  87.41                  0.4242
 ss_hot_low   137.91                 1.0584
-ff_hot_high  128.57                 1.0285
-sf_cold_3v7  88.104                 0.38207
-sf_cold_5v5  88.104                 0.38207
-sf_hot_3v7   138.47                 1.0268
-sf_hot_5v5   138.47                 1.0268
-fs_cold_3v7  80.39                  0.43623
-fs_cold_5v5  80.39                  0.43623
+ff_hot_high  128.56                 1.0285
+sf_cold_3v7  88.102                 0.38207
+sf_cold_5v5  88.102                 0.38207
+sf_hot_3v7   138.47                 1.5582
+sf_hot_5v5   138.47                 1.5582
+fs_cold_3v7  80.388                 0.43623
+fs_cold_5v5  80.388                 0.43623
 fs_hot_3v7   128.14                 1.0615
 fs_hot_5v5   128.14                 1.0615
 ===========  =====================  =================
@@ -324,7 +328,7 @@ sf_cold_5v5  81.92           82.23
 sf_hot_3v7   75.01           80.18
 sf_hot_5v5   77.4            78.98
 fs_cold_3v7  83.67           84.91
-fs_cold_5v5  84.28           84.5
+fs_cold_5v5  84.28           84.49
 fs_hot_3v7   77.93           82.51
 fs_hot_5v5   80.34           81.11
 ===========  ==============  ========================
@@ -360,12 +364,12 @@ The next table gives each row of the limit bench at every crossing.
 Crossing     isc_10u (mA)    isc_20u (mA)    isc_open (mA)  isc_10u_tight (mA)  isc_20u_tight (mA)  isc_15u_spread  isc_linearity (%)
 ===========  ==============  ==============  =============  ==================  ==================  ==============  =================
 Limit        28.05 to 37.95  53.55 to 72.45  1.5 to 8       30.36 to 35.64      57.96 to 68.04      none            none
-ss_cold_low  33.794          63.975          3.6207         33.794              63.975              48.876          0.013125
+ss_cold_low  33.794          63.975          3.6207         33.794              63.975              48.876          0.013126
 ss_hot_low   33.396          63.424          3.4293         33.396              63.424              48.396          0.027749
-ff_hot_high  33.192          63.145          3.2773         33.192              63.145              48.158          0.018716
+ff_hot_high  33.192          63.145          3.2773         33.192              63.145              48.158          0.018723
 sf_cold_3v7  33.438          63.52           3.3502         33.438              63.52               48.473          0.015415
 sf_cold_5v5  33.907          64.02           3.4627         33.907              64.02               48.984          0.15026
-sf_hot_3v7   33.14           63.041          3.2669         33.14               63.041              48.081          0.015053
+sf_hot_3v7   33.14           63.041          3.2669         33.14               63.041              48.081          0.01506
 sf_hot_5v5   33.399          63.185          3.3307         33.399              63.185              48.308          0.13117
 fs_cold_3v7  33.846          64.074          3.627          33.846              64.074              48.951          0.014488
 fs_cold_5v5  34.319          64.551          3.7513         34.319              64.551              49.454          0.15169
@@ -392,7 +396,7 @@ ss_hot_low   92.072
 ff_hot_high  92.031
 sf_cold_3v7  91.89
 sf_cold_5v5  97.586
-sf_hot_3v7   91.746
+sf_hot_3v7   91.747
 sf_hot_5v5   95.662
 fs_cold_3v7  92.663
 fs_cold_5v5  98.894
@@ -409,17 +413,17 @@ The next table gives each row of the short_start bench at every crossing.
 Crossing     startup_short (mA)  startup_short_open (mA)
 ===========  ==================  =======================
 Limit        max 80              max 8
-ss_cold_low  64.932              4.5913
-ss_hot_low   63.983              3.7595
-ff_hot_high  63.657              3.5945
-sf_cold_3v7  64.511              4.4699
-sf_cold_5v5  65.081              4.5527
-sf_hot_3v7   63.551              3.6494
-sf_hot_5v5   63.635              3.7437
-fs_cold_3v7  65.41               4.4401
-fs_cold_5v5  65.269              4.5492
-fs_hot_3v7   64.084              3.6991
-fs_hot_5v5   64.067              3.8575
+ss_cold_low  65.318              4.5915
+ss_hot_low   63.981              3.7636
+ff_hot_high  63.659              3.5953
+sf_cold_3v7  64.643              4.4713
+sf_cold_5v5  65.082              4.5533
+sf_hot_3v7   63.551              3.6501
+sf_hot_5v5   63.636              3.7444
+fs_cold_3v7  64.787              4.4407
+fs_cold_5v5  65.37               4.5502
+fs_hot_3v7   64.09               3.7021
+fs_hot_5v5   64.068              3.8582
 ===========  ==================  =======================
 
 4.13 uvlo (uvlo)
@@ -453,36 +457,80 @@ The next table gives each row of the restart bench at every crossing.
 Crossing     restart_peak (mA)
 ===========  =================
 Limit        max 80
-ss_cold_low  60.121
-ss_hot_low   46.141
-ff_hot_high  42.766
-sf_cold_3v7  59.141
-sf_cold_5v5  63.674
-sf_hot_3v7   45.598
-sf_hot_5v5   57.579
-fs_cold_3v7  55.493
-fs_cold_5v5  63.647
-fs_hot_3v7   43.263
-fs_hot_5v5   54.31
+ss_cold_low  59.672
+ss_hot_low   46.144
+ff_hot_high  42.768
+sf_cold_3v7  59.153
+sf_cold_5v5  63.636
+sf_hot_3v7   45.601
+sf_hot_5v5   57.598
+fs_cold_3v7  55.356
+fs_cold_5v5  63.639
+fs_hot_3v7   43.265
+fs_hot_5v5   54.319
 ===========  =================
 
-4.15 Summary
+4.15 recovery (error_amp, return from dropout)
+-------------------------------------------------------------------------------
+
+The next table gives each row of the recovery bench at every crossing.
+
+===========  =======================
+Crossing     recovery_overshoot (mV)
+===========  =======================
+Limit        max 33
+ss_cold_low  2.738
+ss_hot_low   13.139
+ff_hot_high  1.886
+sf_cold_3v7  1.29
+sf_cold_5v5  1.102
+sf_hot_3v7   5.528
+sf_hot_5v5   4.676
+fs_cold_3v7  1.068
+fs_cold_5v5  0.896
+fs_hot_3v7   4.075
+fs_hot_5v5   3.32
+===========  =======================
+
+4.16 loop_capacitor (error_amp and divider, 0.47 and 10 uF)
+-------------------------------------------------------------------------------
+
+The next table gives each row of the loop_capacitor bench at every crossing.
+
+===========  ==================  =====================  ==================  =================  ====================  =================
+Crossing     pm_047u_load (deg)  pm_047u_no_load (deg)  pm_047u_push (deg)  pm_10u_load (deg)  pm_10u_no_load (deg)  pm_10u_push (deg)
+===========  ==================  =====================  ==================  =================  ====================  =================
+Limit        min 45              min 45                 min 45              min 45             min 45                min 45
+ss_cold_low  50.32               80.78                  **MISS** 44.47      47.17              **MISS** 31.51        **MISS** 24.85
+ss_hot_low   74.24               70.77                  54.02               **MISS** 33.35     **MISS** 21.31        **MISS** 17.7
+ff_hot_high  62                  77.98                  55.31               47.7               **MISS** 28.1         49.6
+sf_cold_3v7  **MISS** 31.52      82.94                  48.47               55.4               **MISS** 36.19        **MISS** 31.49
+sf_cold_5v5  **MISS** 12.53      49.73                  53.98               55.9               65.86                 68.9
+sf_hot_3v7   69.97               75.29                  55.11               **MISS** 40.24     **MISS** 24.45        **MISS** 23.27
+sf_hot_5v5   46.17               64.48                  60.81               **MISS** 40.82     45.26                 54.63
+fs_cold_3v7  **MISS** 26.43      83.21                  **MISS** 42.68      56.35              **MISS** 36.96        **MISS** 31.76
+fs_cold_5v5  **MISS** 11.65      83.23                  **MISS** 42.93      56.97              **MISS** 37.75        **MISS** 35.28
+fs_hot_3v7   69.02               75.59                  55.43               **MISS** 40.79     **MISS** 25.03        **MISS** 22.58
+fs_hot_5v5   **MISS** 44.39      72.06                  60.19               **MISS** 41.72     **MISS** 27.5         **MISS** 40.78
+===========  ==================  =====================  ==================  =================  ====================  =================
+
+4.17 Summary
 -------------------------------------------------------------------------------
 
 The next table gives the range of each row over the crossings at which it was
 run and the crossings at which signoff judged it missed.
 
-========================  ===============  =====================  ========  ========  =========
+========================  ===============  =====================  ========  ========  ===============================================================================================================
 Row                       Bench            Limit                  Least     Greatest  Missed at
-========================  ===============  =====================  ========  ========  =========
-quiescent (uA)            quiescent        max 150 (tt only)      116.55    137.5     none
-pm_regulation (deg)       loop_regulation  min 45                 58.81     86.33     none
-pm_no_load (deg)          loop_regulation  min 45                 57.18     77.6      none
-pm_push (deg)             loop_regulation  min 45                 48.65     84.53     none
-burst_dip (mV)            load_burst       max 100                12.447    39.937    none
-dropout (mV)              dropout          max 300 (ss_hot only)  80.39     138.47    none
-rdrain_error (mV)         dropout          -20 to 20              0.38207   1.0615    none
-pin_error (mV)            pin              -15 to 15              0.085881  5.3456    none
+========================  ===============  =====================  ========  ========  ===============================================================================================================
+quiescent (uA)            quiescent        max 150 (tt only)      117.31    138.16    none
+pm_regulation (deg)       loop_regulation  min 45                 58.87     86.34     none
+pm_no_load (deg)          loop_regulation  min 45                 57.11     77.56     none
+pm_push (deg)             loop_regulation  min 45                 48.59     84.53     none
+burst_dip (mV)            load_burst       max 100                12.525    39.663    none
+dropout (mV)              dropout          max 300 (ss_hot only)  80.388    138.47    none
+rdrain_error (mV)         dropout          -20 to 20              0.38207   1.5582    none
+pin_error (mV)            pin              -15 to 15              0.085878  5.3456    none
 pm_buffer (deg)           loop_buffer      min 45                 61.09     86.56     none
 matching_floor (V)        replica          max 1                  0.63652   0.98811   none
 pm_limit (deg)            loop_limit       min 45                 75.01     93.27     none
@@ -495,17 +543,59 @@ isc_open (mA)             limit            1.5 to 8               3.2669    3.75
 isc_10u_tight (mA)        limit            30.36 to 35.64         33.14     34.319    none
 isc_20u_tight (mA)        limit            57.96 to 68.04         63.041    64.551    none
 isc_15u_spread            limit            none                   48.081    49.454    none
-isc_linearity (%)         limit            none                   0.013125  0.15169   none
-isc_pin_short (mA)        limit_pin        80 to 110              91.746    98.894    none
-startup_short (mA)        short_start      max 80                 3.5719    65.41     none
-startup_short_open (mA)   short_start      max 8                  3.5719    4.5913    none
+isc_linearity (%)         limit            none                   0.013126  0.15169   none
+isc_pin_short (mA)        limit_pin        80 to 110              91.747    98.894    none
+startup_short (mA)        short_start      max 80                 3.5668    65.37     none
+startup_short_open (mA)   short_start      max 8                  3.5668    4.5915    none
 uvlo_rise (V)             uvlo             2.9 to 3.6             3.2855    3.2956    none
 uvlo_fall (V)             uvlo             2.45 to 3.15           2.7569    2.7599    none
 uvlo_hysteresis (V)       uvlo             min 0.45               0.52761   0.53563   none
-restart_peak (mA)         restart          max 80                 42.766    63.674    none
-========================  ===============  =====================  ========  ========  =========
+restart_peak (mA)         restart          max 80                 42.768    63.639    none
+recovery_overshoot (mV)   recovery         max 33                 0.896     13.139    none
+pm_047u_load (deg)        loop_capacitor   min 45                 11.65     86.4      sf_cold_3v7, sf_cold_5v5, fs_cold_3v7, fs_cold_5v5, fs_hot_5v5
+pm_047u_no_load (deg)     loop_capacitor   min 45                 49.73     83.23     none
+pm_047u_push (deg)        loop_capacitor   min 45                 42.68     84.33     ss_cold_low, fs_cold_3v7, fs_cold_5v5
+pm_10u_load (deg)         loop_capacitor   min 45                 33.35     87.83     ss_hot_low, sf_hot_3v7, sf_hot_5v5, fs_hot_3v7, fs_hot_5v5
+pm_10u_no_load (deg)      loop_capacitor   min 45                 21.31     65.86     ss_cold_low, ss_hot_low, ff_hot_high, sf_cold_3v7, sf_hot_3v7, fs_cold_3v7, fs_cold_5v5, fs_hot_3v7, fs_hot_5v5
+pm_10u_push (deg)         loop_capacitor   min 45                 17.7      74.03     ss_cold_low, ss_hot_low, sf_cold_3v7, sf_hot_3v7, fs_cold_3v7, fs_cold_5v5, fs_hot_3v7, fs_hot_5v5
+========================  ===============  =====================  ========  ========  ===============================================================================================================
 
-No row was judged missed at any crossing.
+The misses below are each a row that signoff judged missed at one crossing.
+
+==============  ===========  ==============  ======  =========  ==============
+Bench           Crossing     Row             Limit   Worst      Values
+==============  ===========  ==============  ======  =========  ==============
+loop_capacitor  ss_cold_low  pm_047u_push    min 45  44.47 deg  44.47 to 83.32
+loop_capacitor  ss_cold_low  pm_10u_no_load  min 45  31.51 deg  31.51 to 31.51
+loop_capacitor  ss_cold_low  pm_10u_push     min 45  24.85 deg  24.85 to 60.81
+loop_capacitor  ss_hot_low   pm_10u_load     min 45  33.35 deg  33.35 to 83.29
+loop_capacitor  ss_hot_low   pm_10u_no_load  min 45  21.31 deg  21.31 to 21.31
+loop_capacitor  ss_hot_low   pm_10u_push     min 45  17.7 deg   17.7 to 54.16
+loop_capacitor  ff_hot_high  pm_10u_no_load  min 45  28.1 deg   28.1 to 28.1
+loop_capacitor  sf_cold_3v7  pm_047u_load    min 45  31.52 deg  31.52 to 85.53
+loop_capacitor  sf_cold_3v7  pm_10u_no_load  min 45  36.19 deg  36.19 to 36.19
+loop_capacitor  sf_cold_3v7  pm_10u_push     min 45  31.49 deg  31.49 to 70.27
+loop_capacitor  sf_cold_5v5  pm_047u_load    min 45  12.53 deg  12.53 to 85.24
+loop_capacitor  sf_hot_3v7   pm_10u_load     min 45  40.24 deg  40.24 to 86.32
+loop_capacitor  sf_hot_3v7   pm_10u_no_load  min 45  24.45 deg  24.45 to 24.45
+loop_capacitor  sf_hot_3v7   pm_10u_push     min 45  23.27 deg  23.27 to 64.44
+loop_capacitor  sf_hot_5v5   pm_10u_load     min 45  40.82 deg  40.82 to 85.92
+loop_capacitor  fs_cold_3v7  pm_047u_load    min 45  26.43 deg  26.43 to 86.4
+loop_capacitor  fs_cold_3v7  pm_047u_push    min 45  42.68 deg  42.68 to 84.33
+loop_capacitor  fs_cold_3v7  pm_10u_no_load  min 45  36.96 deg  36.96 to 36.96
+loop_capacitor  fs_cold_3v7  pm_10u_push     min 45  31.76 deg  31.76 to 69.43
+loop_capacitor  fs_cold_5v5  pm_047u_load    min 45  11.65 deg  11.65 to 86.19
+loop_capacitor  fs_cold_5v5  pm_047u_push    min 45  42.93 deg  42.93 to 82.92
+loop_capacitor  fs_cold_5v5  pm_10u_no_load  min 45  37.75 deg  37.75 to 37.75
+loop_capacitor  fs_cold_5v5  pm_10u_push     min 45  35.28 deg  35.28 to 73.35
+loop_capacitor  fs_hot_3v7   pm_10u_load     min 45  40.79 deg  40.79 to 86.45
+loop_capacitor  fs_hot_3v7   pm_10u_no_load  min 45  25.03 deg  25.03 to 25.03
+loop_capacitor  fs_hot_3v7   pm_10u_push     min 45  22.58 deg  22.58 to 62.96
+loop_capacitor  fs_hot_5v5   pm_047u_load    min 45  44.39 deg  44.39 to 83.75
+loop_capacitor  fs_hot_5v5   pm_10u_load     min 45  41.72 deg  41.72 to 85.92
+loop_capacitor  fs_hot_5v5   pm_10u_no_load  min 45  27.5 deg   27.5 to 27.5
+loop_capacitor  fs_hot_5v5   pm_10u_push     min 45  40.78 deg  40.78 to 66.87
+==============  ===========  ==============  ======  =========  ==============
 
 Every bench ran at each crossing that it was planned for.
 
@@ -530,15 +620,15 @@ The next table gives each row of the dropout bench at every crossing.
 Crossing     dropout (mV)           rdrain_error (mV)
 ===========  =====================  =================
 Limit        max 300 (ss_hot only)  -20 to 20
-ss_cold_low  87.403                 0.4242
+ss_cold_low  87.41                  0.4242
 ss_hot_low   137.91                 1.0584
-ff_hot_high  128.57                 1.0285
-sf_cold_3v7  88.104                 0.38207
-sf_cold_5v5  88.104                 0.38207
+ff_hot_high  128.56                 1.0285
+sf_cold_3v7  88.102                 0.38207
+sf_cold_5v5  88.102                 0.38207
 sf_hot_3v7   138.47                 1.0268
 sf_hot_5v5   138.47                 1.0268
-fs_cold_3v7  80.39                  0.43623
-fs_cold_5v5  80.39                  0.43623
+fs_cold_3v7  80.388                 0.43623
+fs_cold_5v5  80.388                 0.43623
 fs_hot_3v7   128.14                 1.0615
 fs_hot_5v5   128.14                 1.0615
 ===========  =====================  =================
@@ -576,17 +666,17 @@ The next table gives each row of the loop_regulation bench at every crossing.
 Crossing     pm_regulation (deg)  pm_no_load (deg)  pm_push (deg)
 ===========  ===================  ================  =============
 Limit        min 45               min 45            min 45
-ss_cold_low  73.41                72.74             50.03
-ss_hot_low   74.29                57.15             48.63
-ff_hot_high  77.94                67.75             68.87
-sf_cold_3v7  69.08                76.82             63.99
-sf_cold_5v5  57.02                64.97             68.97
-sf_hot_3v7   79.12                63.31             61.23
-sf_hot_5v5   70.29                71.31             71.63
-fs_cold_3v7  67.94                77.32             56.68
-fs_cold_5v5  55.01                77.55             58.37
-fs_hot_3v7   79.35                63.78             59.33
-fs_hot_5v5   68.66                62.86             70.4
+ss_cold_low  73.49                72.68             50.01
+ss_hot_low   74.24                57.08             48.57
+ff_hot_high  77.99                67.69             68.88
+sf_cold_3v7  69.16                76.77             64.02
+sf_cold_5v5  57.09                65                69
+sf_hot_3v7   79.08                63.25             61.16
+sf_hot_5v5   70.36                71.3              71.63
+fs_cold_3v7  68.03                77.28             56.62
+fs_cold_5v5  55.07                77.5              58.4
+fs_hot_3v7   79.32                63.72             59.26
+fs_hot_5v5   68.73                62.81             70.38
 ===========  ===================  ================  =============
 
 5.4 loop_replica (limit_sense)
@@ -620,20 +710,64 @@ The next table gives each row of the restart bench at every crossing.
 Crossing     restart_peak (mA)
 ===========  =================
 Limit        max 80
-ss_cold_low  60.285
-ss_hot_low   46.158
-ff_hot_high  42.786
-sf_cold_3v7  59.304
-sf_cold_5v5  63.669
-sf_hot_3v7   45.606
-sf_hot_5v5   57.575
-fs_cold_3v7  55.627
-fs_cold_5v5  63.655
-fs_hot_3v7   43.292
-fs_hot_5v5   54.334
+ss_cold_low  59.993
+ss_hot_low   46.16
+ff_hot_high  42.787
+sf_cold_3v7  59.128
+sf_cold_5v5  63.676
+sf_hot_3v7   45.608
+sf_hot_5v5   57.602
+fs_cold_3v7  55.58
+fs_cold_5v5  63.642
+fs_hot_3v7   43.294
+fs_hot_5v5   54.326
 ===========  =================
 
-5.6 limit (the whole limit path)
+5.6 recovery (error_amp, return from dropout)
+-------------------------------------------------------------------------------
+
+The next table gives each row of the recovery bench at every crossing.
+
+===========  =======================
+Crossing     recovery_overshoot (mV)
+===========  =======================
+Limit        max 33
+ss_cold_low  2.743
+ss_hot_low   12.906
+ff_hot_high  1.884
+sf_cold_3v7  1.291
+sf_cold_5v5  1.098
+sf_hot_3v7   5.429
+sf_hot_5v5   4.678
+fs_cold_3v7  1.072
+fs_cold_5v5  0.897
+fs_hot_3v7   4.064
+fs_hot_5v5   3.296
+===========  =======================
+
+5.7 loop_capacitor (error_amp and divider, 0.47 and 10 uF)
+-------------------------------------------------------------------------------
+
+The next table gives each row of the loop_capacitor bench at every crossing.
+
+===========  ==================  =====================  ==================  =================  ====================  =================
+Crossing     pm_047u_load (deg)  pm_047u_no_load (deg)  pm_047u_push (deg)  pm_10u_load (deg)  pm_10u_no_load (deg)  pm_10u_push (deg)
+===========  ==================  =====================  ==================  =================  ====================  =================
+Limit        min 45              min 45                 min 45              min 45             min 45                min 45
+ss_cold_low  46.98               80.67                  **MISS** 44.36      47.15              **MISS** 31.5         **MISS** 24.85
+ss_hot_low   72.05               70.72                  53.81               **MISS** 33.34     **MISS** 21.3         **MISS** 17.69
+ff_hot_high  58.39               77.92                  54.98               47.69              **MISS** 28.1         49.58
+sf_cold_3v7  **MISS** 28.74      82.84                  48.11               55.38              **MISS** 36.18        **MISS** 31.48
+sf_cold_5v5  **MISS** 11.33      49.29                  53.39               55.88              65.83                 68.87
+sf_hot_3v7   67.22               75.24                  54.87               **MISS** 40.23     **MISS** 24.45        **MISS** 23.27
+sf_hot_5v5   **MISS** 42.78      64.28                  60.41               **MISS** 40.81     45.25                 54.61
+fs_cold_3v7  **MISS** 24.1       83.11                  **MISS** 42.34      56.33              **MISS** 36.95        **MISS** 31.76
+fs_cold_5v5  **MISS** 10.43      83.11                  **MISS** 42.61      56.95              **MISS** 37.74        **MISS** 35.27
+fs_hot_3v7   66.14               75.54                  55.22               **MISS** 40.78     **MISS** 25.02        **MISS** 22.57
+fs_hot_5v5   **MISS** 41.14      71.99                  59.8                **MISS** 41.7      **MISS** 27.49        **MISS** 40.77
+===========  ==================  =====================  ==================  =================  ====================  =================
+
+5.8 limit (the whole limit path)
 -------------------------------------------------------------------------------
 
 The limit bench was run at sf_hot_3v7, fs_cold_5v5 only.
@@ -644,7 +778,7 @@ The next table gives each row of the limit bench at those crossings.
 Crossing     isc_10u (mA)    isc_20u (mA)    isc_open (mA)  isc_10u_tight (mA)  isc_20u_tight (mA)  isc_15u_spread  isc_linearity (%)
 ===========  ==============  ==============  =============  ==================  ==================  ==============  =================
 Limit        28.05 to 37.95  53.55 to 72.45  1.5 to 8       30.36 to 35.64      57.96 to 68.04      none            none
-sf_hot_3v7   33.14           63.041          3.2669         33.14               63.041              48.081          0.015053
+sf_hot_3v7   33.14           63.041          3.2669         33.14               63.041              48.081          0.01506
 fs_cold_5v5  34.319          64.551          3.7513         34.319              64.551              49.454          0.15169
 ===========  ==============  ==============  =============  ==================  ==================  ==============  =================
 
@@ -653,7 +787,7 @@ stretch row and gates nothing. Row isc_15u_spread limits the sigma/mean over
 100 mismatch samples, so one run per crossing prints the figure with no bound.
 Row isc_linearity is a stretch row and gates nothing.
 
-5.7 limit_pin (the whole limit path, pin shorted)
+5.9 limit_pin (the whole limit path, pin shorted)
 -------------------------------------------------------------------------------
 
 The limit_pin bench was run at sf_hot_3v7, fs_cold_5v5 only.
@@ -664,38 +798,81 @@ The next table gives each row of the limit_pin bench at those crossings.
 Crossing     isc_pin_short (mA)
 ===========  ==================
 Limit        80 to 110
-sf_hot_3v7   91.746
+sf_hot_3v7   91.747
 fs_cold_5v5  98.894
 ===========  ==================
 
-5.8 Summary
+5.10 Summary
 -------------------------------------------------------------------------------
 
 The next table gives the range of each row over the crossings at which it was
 run and the crossings at which signoff judged it missed.
 
-========================  ===============  =====================  ========  ========  =========
-Row                       Bench            Limit                  Least     Greatest  Missed at
-========================  ===============  =====================  ========  ========  =========
-dropout (mV)              dropout          max 300 (ss_hot only)  80.39     138.47    none
-rdrain_error (mV)         dropout          -20 to 20              0.38207   1.0615    none
-matching_floor (V)        replica          max 1                  0.63652   0.98811   none
-pm_regulation (deg)       loop_regulation  min 45                 55.01     85.84     none
-pm_no_load (deg)          loop_regulation  min 45                 57.15     77.55     none
-pm_push (deg)             loop_regulation  min 45                 48.63     84.33     none
-pm_replica (deg)          loop_replica     min 45                 84.13     121.51    none
-pm_replica_no_load (deg)  loop_replica     min 45                 85.23     103.98    none
-restart_peak (mA)         restart          max 80                 42.786    63.669    none
-isc_10u (mA)              limit            28.05 to 37.95         33.14     34.319    none
-isc_20u (mA)              limit            53.55 to 72.45         63.041    64.551    none
-isc_open (mA)             limit            1.5 to 8               3.2669    3.7513    none
-isc_10u_tight (mA)        limit            30.36 to 35.64         33.14     34.319    none
-isc_20u_tight (mA)        limit            57.96 to 68.04         63.041    64.551    none
-isc_15u_spread            limit            none                   48.081    49.454    none
-isc_linearity (%)         limit            none                   0.015053  0.15169   none
-isc_pin_short (mA)        limit_pin        80 to 110              91.746    98.894    none
-========================  ===============  =====================  ========  ========  =========
+========================  ===============  =====================  =======  ========  ===============================================================================================================
+Row                       Bench            Limit                  Least    Greatest  Missed at
+========================  ===============  =====================  =======  ========  ===============================================================================================================
+dropout (mV)              dropout          max 300 (ss_hot only)  80.388   138.47    none
+rdrain_error (mV)         dropout          -20 to 20              0.38207  1.0615    none
+matching_floor (V)        replica          max 1                  0.63652  0.98811   none
+pm_regulation (deg)       loop_regulation  min 45                 55.07    85.85     none
+pm_no_load (deg)          loop_regulation  min 45                 57.08    77.5      none
+pm_push (deg)             loop_regulation  min 45                 48.57    84.32     none
+pm_replica (deg)          loop_replica     min 45                 84.13    121.51    none
+pm_replica_no_load (deg)  loop_replica     min 45                 85.23    103.98    none
+restart_peak (mA)         restart          max 80                 42.787   63.676    none
+recovery_overshoot (mV)   recovery         max 33                 0.897    12.906    none
+pm_047u_load (deg)        loop_capacitor   min 45                 10.43    86.14     sf_cold_3v7, sf_cold_5v5, sf_hot_5v5, fs_cold_3v7, fs_cold_5v5, fs_hot_5v5
+pm_047u_no_load (deg)     loop_capacitor   min 45                 49.29    83.11     none
+pm_047u_push (deg)        loop_capacitor   min 45                 42.34    84.11     ss_cold_low, fs_cold_3v7, fs_cold_5v5
+pm_10u_load (deg)         loop_capacitor   min 45                 33.34    87.68     ss_hot_low, sf_hot_3v7, sf_hot_5v5, fs_hot_3v7, fs_hot_5v5
+pm_10u_no_load (deg)      loop_capacitor   min 45                 21.3     65.83     ss_cold_low, ss_hot_low, ff_hot_high, sf_cold_3v7, sf_hot_3v7, fs_cold_3v7, fs_cold_5v5, fs_hot_3v7, fs_hot_5v5
+pm_10u_push (deg)         loop_capacitor   min 45                 17.69    73.99     ss_cold_low, ss_hot_low, sf_cold_3v7, sf_hot_3v7, fs_cold_3v7, fs_cold_5v5, fs_hot_3v7, fs_hot_5v5
+isc_10u (mA)              limit            28.05 to 37.95         33.14    34.319    none
+isc_20u (mA)              limit            53.55 to 72.45         63.041   64.551    none
+isc_open (mA)             limit            1.5 to 8               3.2669   3.7513    none
+isc_10u_tight (mA)        limit            30.36 to 35.64         33.14    34.319    none
+isc_20u_tight (mA)        limit            57.96 to 68.04         63.041   64.551    none
+isc_15u_spread            limit            none                   48.081   49.454    none
+isc_linearity (%)         limit            none                   0.01506  0.15169   none
+isc_pin_short (mA)        limit_pin        80 to 110              91.747   98.894    none
+========================  ===============  =====================  =======  ========  ===============================================================================================================
 
-No row was judged missed at any crossing.
+The misses below are each a row that signoff judged missed at one crossing.
+
+==============  ===========  ==============  ======  =========  ==============
+Bench           Crossing     Row             Limit   Worst      Values
+==============  ===========  ==============  ======  =========  ==============
+loop_capacitor  ss_cold_low  pm_047u_push    min 45  44.36 deg  44.36 to 83.06
+loop_capacitor  ss_cold_low  pm_10u_no_load  min 45  31.5 deg   31.5 to 31.5
+loop_capacitor  ss_cold_low  pm_10u_push     min 45  24.85 deg  24.85 to 60.78
+loop_capacitor  ss_hot_low   pm_10u_load     min 45  33.34 deg  33.34 to 83.19
+loop_capacitor  ss_hot_low   pm_10u_no_load  min 45  21.3 deg   21.3 to 21.3
+loop_capacitor  ss_hot_low   pm_10u_push     min 45  17.69 deg  17.69 to 54.13
+loop_capacitor  ff_hot_high  pm_10u_no_load  min 45  28.1 deg   28.1 to 28.1
+loop_capacitor  sf_cold_3v7  pm_047u_load    min 45  28.74 deg  28.74 to 85.26
+loop_capacitor  sf_cold_3v7  pm_10u_no_load  min 45  36.18 deg  36.18 to 36.18
+loop_capacitor  sf_cold_3v7  pm_10u_push     min 45  31.48 deg  31.48 to 70.24
+loop_capacitor  sf_cold_5v5  pm_047u_load    min 45  11.33 deg  11.33 to 84.95
+loop_capacitor  sf_hot_3v7   pm_10u_load     min 45  40.23 deg  40.23 to 86.21
+loop_capacitor  sf_hot_3v7   pm_10u_no_load  min 45  24.45 deg  24.45 to 24.45
+loop_capacitor  sf_hot_3v7   pm_10u_push     min 45  23.27 deg  23.27 to 64.41
+loop_capacitor  sf_hot_5v5   pm_047u_load    min 45  42.78 deg  42.78 to 83.57
+loop_capacitor  sf_hot_5v5   pm_10u_load     min 45  40.81 deg  40.81 to 85.66
+loop_capacitor  fs_cold_3v7  pm_047u_load    min 45  24.1 deg   24.1 to 86.14
+loop_capacitor  fs_cold_3v7  pm_047u_push    min 45  42.34 deg  42.34 to 84.11
+loop_capacitor  fs_cold_3v7  pm_10u_no_load  min 45  36.95 deg  36.95 to 36.95
+loop_capacitor  fs_cold_3v7  pm_10u_push     min 45  31.76 deg  31.76 to 69.4
+loop_capacitor  fs_cold_5v5  pm_047u_load    min 45  10.43 deg  10.43 to 85.89
+loop_capacitor  fs_cold_5v5  pm_047u_push    min 45  42.61 deg  42.61 to 82.52
+loop_capacitor  fs_cold_5v5  pm_10u_no_load  min 45  37.74 deg  37.74 to 37.74
+loop_capacitor  fs_cold_5v5  pm_10u_push     min 45  35.27 deg  35.27 to 73.31
+loop_capacitor  fs_hot_3v7   pm_10u_load     min 45  40.78 deg  40.78 to 86.33
+loop_capacitor  fs_hot_3v7   pm_10u_no_load  min 45  25.02 deg  25.02 to 25.02
+loop_capacitor  fs_hot_3v7   pm_10u_push     min 45  22.57 deg  22.57 to 62.93
+loop_capacitor  fs_hot_5v5   pm_047u_load    min 45  41.14 deg  41.14 to 83.58
+loop_capacitor  fs_hot_5v5   pm_10u_load     min 45  41.7 deg   41.7 to 85.63
+loop_capacitor  fs_hot_5v5   pm_10u_no_load  min 45  27.49 deg  27.49 to 27.49
+loop_capacitor  fs_hot_5v5   pm_10u_push     min 45  40.77 deg  40.77 to 66.83
+==============  ===========  ==============  ======  =========  ==============
 
 Every bench ran at each crossing that it was planned for.

@@ -221,8 +221,8 @@ larger than with the release 1 amplifier (3.6, 7.1 and 2.1 mV up).
 ===============================================================================
 
 The curves are drawn by `make curves` from its own runs under build/curves,
-one `signoff sim` call for each bench with no mismatch samples (2026-12-24,
-work tree at commit df4d08d, 22.8 minutes). Every run
+one `signoff sim` call for each bench with no mismatch samples (2026-12-25,
+on the circuit of commit 816d995, which the datasheet describes). Every run
 simulates the extracted pass array with the other blocks on their
 schematics, except the noise density, which is the model's estimate. Each
 picture names its corners and run folder under the plot.
@@ -238,49 +238,50 @@ The REXT pin stays flat against I_REXT and rises with VIN, from 0.09 to
 
 .. image:: pin_corners.png
 
-The regulation loop crosses over at 6.0 kHz with 71.6 degrees of margin
-with no load, and at 507 kHz with 67.2 degrees at 30 mA (tt).
+The regulation loop crosses over at 5.9 kHz with 71.5 degrees of margin
+with no load, and at 515 kHz with 66.4 degrees at 30 mA (tt). Section 5.4
+gives the loop gain with 0.47 and 10 uF.
 
 .. image:: loop_regulation_tt.png
 
-The 1 to 30 mA step with 1 us edges pulls VOUT down by 14.7 mV, and the
-release to no load lifts it by 16.4 mV (tt).
+The 1 to 30 mA step with 1 us edges pulls VOUT down by 14.6 mV, and the
+release to no load lifts it by 16.3 mV (tt).
 
 .. image:: load_step_tt.png
 
 At start-up into 110 Ohm and 1 uF the lockout holds the pass device off
 until VIN passes 3.3 V, the limit then holds the supply current at 63 mA
-while the capacitor charges, and VOUT reaches 97% of 3.3 V 215 us after the
+while the capacitor charges, and VOUT reaches 97% of 3.3 V 214 us after the
 VIN ramp starts (tt).
 
 .. image:: startup_tt.png
 
-With the output shorted the supply current settles at 63.7 mA, after a peak
-of 193 mA in the first microseconds, before the limit loop has pulled the
+With the output shorted the supply current settles at 63.8 mA, after a peak
+of 195 mA in the first microseconds, before the limit loop has pulled the
 gate up. Into a shorted output at start-up the current rises to 64.1 mA at
 I_REXT 20 uA and 4.1 mA with the pin open with the 100 us ramp of the plot,
-and to 64.2 and 4.0 mA with a 10 ms ramp (tt).
+and to 64.3 and 4.0 mA with a 10 ms ramp (tt).
 
 .. image:: short_tt.png
 
 .. image:: short_start_tt.png
 
 A 30 mA load applied 1 ms after start-up, and again 300 us after its
-release, dips VOUT by 19.1 and 18.8 mV (tt).
+release, dips VOUT by 18.9 and 18.6 mV (tt).
 
 .. image:: load_burst_tt.png
 
-The supply rejection at 30 mA is 71 to 76 dB at 1 kHz and 64 to 69 dB at
-100 kHz at tt and ff_cold. At ss_hot, with VIN at 3.7 V and so 0.26 V above
+The supply rejection at 30 mA is 65 to 68 dB at 1 kHz and 56 to 57 dB at
+100 kHz at tt and ff_cold, up to 13 dB below the curves of release 1 (71 to
+76 and 64 to 69 dB), which were drawn before the soft recovery. The cause
+was not traced. At ss_hot, with VIN at 3.7 V and so 0.26 V above
 the dropout point at 125 C, it falls to 32 dB at 1 kHz and 28 dB at 100 kHz.
 The chip's reference and bias are ideal bench sources here, so their own
 supply rejection is not in the curve.
 
 .. image:: psrr_corners.png
 
-The line step and the recovery from dropout of section 3.1 are drawn below,
-from the runs that section 3.1 names, not from the run of this section's
-first paragraph; the other curves predate the soft recovery.
+The line step and the recovery from dropout of section 3.1 are drawn below.
 
 .. image:: line_step_corners.png
 
@@ -373,8 +374,9 @@ The regulation loop has its dominant pole at the output, so the output
 capacitor and its ESR move the margin. Every loop keeps 45 degrees at the
 four sign-off corners with 1 to 2.2 uF and an ESR of 5 mOhm to 0.5 Ohm, from
 runs at the four corners of that range on the schematic and on the extracted
-array (`make application`, doc/application.rst). The next table gives the
-worst margin at each end, all in the regulation loop.
+array (`make application` on the circuit of commit 816d995,
+doc/application.rst). The next table gives the worst margin at each end,
+all in the regulation loop.
 
 .. list-table::
    :header-rows: 1
@@ -382,36 +384,46 @@ worst margin at each end, all in the regulation loop.
    * - Output capacitor
      - Worst margin, extracted array
    * - 1 uF, 5 mOhm
-     - 52.6 degrees (current pushed in, ss_cold)
+     - 52.5 degrees (current pushed in, ss_cold)
    * - 1 uF, 0.5 Ohm
-     - 55.0 degrees (current pushed in, ss_cold)
+     - 53.1 degrees (0.1 to 30 mA, ss_cold)
    * - 2.2 uF, 5 mOhm
      - 46.8 degrees (current pushed in, ss_hot)
    * - 2.2 uF, 0.5 Ohm
-     - 47.6 degrees (current pushed in, ss_hot)
+     - 47.5 degrees (current pushed in, ss_hot)
 
 Above 1 uF the range holds at the four sign-off corners only. At the
 crossing of slow devices, 125 C, 3.7 V and low passives the regulation loop
-falls to 41.2 degrees with 1.5 uF and 100 mOhm and to 34.8 degrees with
+falls to 41.2 degrees with 1.5 uF and 100 mOhm and to 34.7 degrees with
 2.2 uF and 5 mOhm (schematic), while the specified 1 uF with 20 mOhm keeps
-48.7 degrees there. A design that must hold 45 degrees at every crossing
+48.6 degrees there. A design that must hold 45 degrees at every crossing
 should therefore use 1 uF. Outside the range, 4.7 uF with 20 mOhm gives
-34.8 degrees and 1 uF with 1 Ohm 34.5 degrees (schematic).
+34.8 degrees and 1 uF with 1 Ohm 33.5 degrees (schematic).
 
 A 1 uF ceramic keeps about half its value at 3.3 V of bias and at the ends
 of the temperature range, and boards often carry up to 10 uF. Own rows
 hold the loop at 0.47 uF and at 10 uF, each with 5 mOhm, to 45 degrees
 (loop_capacitor bench, the regulation loop's deck with the capacitor
-changed, sign-off run of this release, extracted array). They are not met
-and are pending. With 0.47 uF the 30 mA crossover reaches the Rz-C1 pole,
-and the margin is 27.1 degrees at tt and 17.4 degrees at ss_cold; with
-current pushed in it is 39.6 degrees at ss_cold. With 10 uF the no-load
-crossover falls under the Rz-Cc zero, and the margin is 30.6 degrees at tt
-and 27.3 degrees at ss_hot with no load, 25.1 degrees at ss_hot with
-current pushed in. The loads of 0.1 to 30 mA keep at least 45.7 degrees
-with 10 uF, and no load keeps at least 77.8 degrees with 0.47 uF. A board
-whose capacitor may fall under 1 uF effective, or that carries more than
-2.2 uF, is outside the stated range.
+changed, sign-off run of this release, extracted array). Four of them are
+not met after three attempts at the compensation (doc/failures.rst, 3.4 to
+3.8) and are printed unmet. With 0.47 uF the 30 mA crossover reaches the
+Rz-C1 pole, and the margin is 27.1 degrees at tt and 17.4 degrees at
+ss_cold; with current pushed in it is 39.6 degrees at ss_cold. With 10 uF
+the no-load crossover falls under the Rz-Cc zero, and the margin is 30.6
+degrees at tt and 27.3 degrees at ss_hot with no load, 25.1 degrees at
+ss_hot with current pushed in. The loads of 0.1 to 30 mA keep at least
+45.7 degrees with 10 uF, and no load keeps at least 77.8 degrees with
+0.47 uF. With 0.47 uF and an ESR of 0.5 Ohm the loads of 0.1 to 30 mA keep
+at least 39.5 degrees (ss_cold, schematic, doc/application.rst). Over the crossings
+the margin falls to 10.4 degrees at 30 mA with 0.47 uF (fs_cold_5v5) and
+to 17.7 degrees with current pushed in and 10 uF (ss_hot_low), extracted
+array (doc/crossings.rst). A board whose capacitor may fall under 1 uF
+effective, or that carries more than 2.2 uF, is outside the stated range.
+
+The next plot gives the loop gain with no load and at 30 mA with 0.47, 1
+and 10 uF, each with 5 mOhm (tt, extracted array, from `make curves`).
+
+.. image:: loop_capacitor_tt.png
 
 5.5 Power-up
 -------------------------------------------------------------------------------

@@ -680,9 +680,15 @@ output capacitor's range, and later steps of release 2 close them.
      - With 0.47 uF and 20 mOhm the regulation loop keeps 32.9 degrees at
        30 mA at tt.
      - Compensation over 0.47 to 10 uF.
-     - A load-tracking Rz was built and not kept (section 9). Open: the
-       rows at 0.47 and 10 uF (pm_047u_* and pm_10u_*) are pending with
-       the plain amplifier's figures.
+     - Two load-tracking Rz were built and not kept (sections 9 and 10).
+       Open after three recorded attempts (doc/failures.rst, 3.4 to 3.8):
+       pm_047u_load, pm_047u_push, pm_10u_no_load and pm_10u_push are
+       printed unmet with the plain amplifier's figures. Worst over the
+       eleven crossings on the extracted array (make crossings on
+       816d995): 10.43 degrees at 30 mA with 0.47 uF (fs_cold_5v5), 42.34
+       with current pushed in and 0.47 uF (fs_cold_3v7), 21.3 with no
+       load and 10 uF, 17.69 pushed in and 33.34 loaded with 10 uF
+       (ss_hot_low).
 
 8 Review of the restart repair
 ===============================================================================
@@ -864,3 +870,133 @@ pin error with DROP low, a slow VIN return, the start-up time with the
 filter, DROP during a short, DROP at fast, hot, low supply, the filter's
 noise at VOUT (about 38 uV rms by hand, no row bounds noise) and the
 switch's injection into VREFI.
+
+10 Review of the gate-side tracking Rz
+===============================================================================
+
+A third change for 0.47 to 10 uF (DR33) was reviewed from the
+specification, the architecture and a description of the change alone, by
+a reviewer asked to break it with concrete cases, who worked by hand and ran
+nothing. The change moved the tracking element of section 9 between Cc and
+GATE, with Cc near 135 pF and a fixed 2.4 MOhm, so that no device touches
+N1 or the node between Rz and Cc. It was prototyped at the same time and
+not kept (doc/failures.rst, 3.8), so DR33 stays open. The runs in the
+table are loop_capacitor on the prototype's netlist (schematic blocks with
+the extracted array) at the four corners, or at tt and ss_cold where the
+plate capacitance was added. The prototype is not kept in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 36 34
+
+   * - Case
+     - Severity
+     - Finding
+     - Run and result
+   * - Plate capacitance on N1's side
+     - high
+     - With the resistors on both sides of Cc, both plates sit at about
+       N1's potential above the zero, and the MIM bottom plate (about 1% of
+       Cc) with the resistors' own capacitance lowers the Rz-C1 pole to
+       about 0.37 MHz at 30 mA.
+     - Seen. The kit's MIM model has no bottom-plate capacitance. With
+       1.3 pF from either plate to VSS (12.4 aF/um2 of metal3 over 316 by
+       316 um), 0.47 uF kept 24.4 degrees at 1 mA at tt and -3.6 degrees
+       at 10 mA at ss_cold, against at least 68.8 without it. Not kept.
+   * - Control law from V_SG
+     - high
+     - A triode driven by the pass V_SG sets its no-load conductance by the
+       difference of NMOS and PMOS thresholds, which the skewed crossings
+       move apart, and a bulk NMOS on GATE shifts with VIN.
+     - The prototype used a PMOS diode fed by a 1/4000 pass sense and
+       referred to a replica of the gate, not V_SG. The skewed crossings
+       were not run.
+   * - Weak-inversion triode in large signals
+     - high
+     - A triode in weak inversion carries about 0.5 uA before it
+       saturates, so during a 1 to 30 mA step Rz returns to its fixed
+       value for about 100 us, at 20 degrees with 0.47 uF.
+     - Not run. The prototype was dropped on the plate case first.
+   * - Current pushed into VOUT
+     - high
+     - Gating the tracking off while the pull-down conducts leaves Rz at its
+       highest where the pull-down's 100 kHz pole binds.
+     - The prototype lowered Rz with a copy of the pull-down current
+       instead, and kept at least 47.9 degrees with current pushed in at
+       the four corners with 0.47 uF, without the plate capacitance.
+   * - Charge on Cc read through a low Rz
+     - high
+     - After dropout or a short, Cc holds a large offset that a low Rz
+       turns into a gate swing, and a fixed 40 us hold is short against
+       Rz times Cc.
+     - The prototype added a switch that shorts Cc in dropout. Its
+       recovery and short benches were not run in this review.
+   * - Undershoot with a low Rz
+     - medium
+     - The gate moving 0.58 V through 0.3 MOhm needs 2 uA from the first
+       stage, which stretches the droop of a 1 to 30 mA step.
+     - Not run.
+   * - Zero against the lightest crossover
+     - low
+     - With Cc 135 pF the zero is only 1.7 to 1.9 times under the 10 uF
+       no-load crossover.
+     - The prototype's Cc of about 200 pF kept 66.8 degrees with no load
+       and 10 uF at the four corners, without the plate capacitance.
+
+The reviewer's cases that held were a unique operating point (Cc blocks DC
+and the triode sits at zero V_DS), 30 mA with 10 uF, 30 mA with 0.47 uF
+apart from the plate case, the weak-inversion law at no load to 10 mA with
+10 uF, the quiescent current of the sense, the clamp's authority over GATE,
+the start from zero pass current and the limit loop, for which pm_limit
+needs a new run.
+
+11 Review of Cc shorted in dropout
+===============================================================================
+
+A change for the shallow dropout of doc/failures.rst, 6.15, was reviewed
+from the specification, the architecture and a description of the change
+alone, by a reviewer asked to break it with concrete cases, who worked by
+hand and ran nothing. The change is an NMOS switch from CX to GATE, on
+while DROP is high, so that Cc leaves dropout near its regulation voltage.
+It was run and not kept (doc/failures.rst, 6.16). The runs in the table are
+one-off decks on the sign-off netlist with the switch (schematic blocks
+with the extracted array), not kept in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 36 34
+
+   * - Case
+     - Severity
+     - Finding
+     - Run and result
+   * - Offset while the switch is on
+     - high
+     - With Cc shorted, Rz carries (N1 - GATE) / Rz into GATE, and the
+       pair balances it with about 20 mV of FB error, which lowers VOUT
+       near the dropout bench's 2% point and raises the dropout.
+     - dropout bench: 145.3 mV at ss_hot against 137.8 mV without the
+       switch, 106.0 mV at tt, within the 300 mV limit.
+   * - Band just above dropout
+     - medium
+     - In a band of VIN neither state of DROP holds, so the gate is either
+       pinned by a new loop through the switch or DROP chatters.
+     - Seen. DROP oscillated through a 2 ms hold at 3.3 V with 1 mA at
+       tt, ss_hot and ff_cold, at 3.43 to 3.46 V with 30 mA at tt and
+       ss_hot, and at both edges of a 10 ms ramp from 3.7 to 3.2 V and
+       back. Not kept for this.
+   * - CX below VSS after a long time at no load
+     - medium
+     - After a millisecond at no load a 0 to 30 mA step pulls CX below
+       VSS, forward-biases the switch's junction and slows the gate.
+     - Not seen. No load for 1 ms and then 0 to 30 mA in 1 us: CX stayed
+       at or above 1.60 V, and the dip was 31.3 mV at ss_hot, 14.0 mV at
+       ss_cold and 18.9 mV at tt, the same as without the switch.
+
+The reviewer's cases that held were regulation over 3.7 to 5.5 V with the
+switch off, the 1 to 30 mA step and its release, line steps, a short and
+its release, start-up on slow and fast ramps, the deep dip and its return
+(recovery bench 0.009 mV at most over the four corners), the lockout and
+brown-out restart, the operating point at 5 V, leakage at 125 C, and the
+corners. The proposed fix, a flag that sets near 0 V of gate and holds
+until FB reaches VREFI, is not built.

@@ -184,6 +184,30 @@ sign-off configuration now gives ngspice's fallback 2 ms in every bench
 (optran), so that a failed ladder ends with the output charged rather
 than at 10 us.
 
+3.8 Tracking Rz on the gate side of Cc
+--------------------------------------
+
+The third attempt moved the variable part of Rz away from N1. The branch
+ran N1, 0.6 MOhm, Cc of about 200 pF (MIM, 316 by 316 um), then 2.8 MOhm
+shunted by a triode PMOS to GATE. The triode's V_SG came from a diode fed
+by a 1/4000 sense of the pass current and referred to a replica of the
+gate, and a copy of the pull-down current lowered Rz once the pull-down
+conducted. With the kit's MIM model all six rows at 0.47 and 10 uF were met
+at the four corners (loop_capacitor on the sign-off netlist, at least
+47.9 degrees, with current pushed in at ss_cold and 0.47 uF).
+
+The kit's MIM model carries no capacitance from the bottom plate to the
+substrate. Metal3 over field is 12.4 aF/um2 in the kit's Magic technology
+file, so this plate carries about 1.3 pF, and in this branch both plates sit
+between resistors. With 1.3 pF from the bottom plate to VSS the margin at
+0.47 uF fell to 24.4 degrees at 1 mA at tt and to -3.6 degrees at 10 mA at
+ss_cold, and the top plate gave the same (-3.4 degrees). The present
+amplifier keeps its bottom plate on GATE, where its 0.3 pF adds to the
+pass gate's 11 pF (by hand, not run). The attempt was not kept, and the rows at 0.47 and 10 uF stay
+pending with the present amplifier's figures. A tracking element beside N1
+with Cc's bottom plate on GATE, which the review proposed, is the form of
+3.4 whose operating points failed.
+
 4 Matching loop
 ===============================================================================
 
@@ -524,6 +548,38 @@ A clamp cannot hold VREFI below FB in dropout without letting the
 amplifier leave saturation, so a cure must shorten the catch itself, and
 it is open. The tracking Rz of 3.4 made these returns worse at 30 mA (up
 to 111.6 mV at 3.30 V).
+
+6.16 Cc shorted in dropout
+--------------------------
+
+The overshoot of 6.15 comes from Cc. In dropout the gate sits at 0 V and
+N1 near VIN, so Cc holds about -3 V against a few hundred mV in
+regulation. After the return the excess drives about 2 uA through Rz into
+N1, the pair needs about 30 mV of FB error to carry it, and that error
+decays with Rz and Cc (82 us). An NMOS switch (W 1, L 1) from CX to GATE,
+on while DROP is high, was tried. With it the dips of 6.15 returned with at
+most 24.8 mV at tt (200 us) and 29.4 mV (2 ms), the recovery bench gave
+0.009 mV at most over the four corners, and every row of the loop_regulation,
+loop_limit, restart, function, load_step, load_burst and short_start
+benches held at the four corners. The dropout row rose from 137.8 to
+145.3 mV at ss_hot. These are one-off runs on the sign-off netlist, not kept
+in the project.
+
+It was not kept, for the review's case of a supply held just above
+dropout (doc/design_review.rst, section 11). With the switch on, Rz carries
+current from N1 into GATE, which the pair must balance with an offset that
+lowers VOUT and so asks for a lower gate. In a band of VIN neither state of
+DROP holds, and DROP oscillated (between 0.8 and 1.9 V at ss_hot) for as
+long as VIN stayed at 3.3 V with 1 mA (2 ms, at tt, ss_hot and ff_cold) or
+at 3.43 to 3.46 V with 30 mA (tt and ss_hot), and at both edges of a 10 ms
+ramp from 3.7 to 3.2 V and back with 1 and 30 mA at the same three
+corners. The return after the hold at 3.3 V overshot by 36.7 mV at
+ss_hot. A 1.6 MOhm resistor in series with the
+switch, which halves the offset, left half of Cc's excess and 42.2 mV at
+3.20 V with 1 mA at tt. ngspice's ladder also needed its transient
+fallback for three ops of loop_regulation at ff_cold with the switch, and
+for none without it. A cure needs a flag that cannot chatter, for example one
+that sets near 0 V of gate and holds until FB reaches VREFI, and is open.
 
 7 Benches
 ===============================================================================

@@ -90,6 +90,8 @@ VARIANTS = [
     output(1.0, 0.02, "inside", ("schematic", "crossing")),
     output(1.5, 0.1, "inside", ("schematic", "crossing")),
     output(4.7, 0.02, "beyond", ("schematic",)),
+    *(output(cap, esr, "beyond", ("schematic", "crossing"))
+      for cap in (0.47, 10.0) for esr in ESR_OHM),
     output(1.0, 1.0, "beyond", ("schematic",)),
     pin(PIN_OPEN_PF, "end", ("schematic", "extracted"), None),
     pin(PIN_FITTED_PF, "end", ("schematic", "extracted"), FITTED),

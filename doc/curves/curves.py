@@ -55,22 +55,24 @@ EXTRA_BENCHES = {
 class Run:
     bench:   str
     corners: tuple = ()       # empty: every corner of the locked file
-    at:      str = ""
+    at:      tuple = ()
     config:  str = CONFIG
+    misses:  bool = False     # rows of the bench may miss; the run must still finish
 
 
 RUNS = {
-    "limit":           Run("limit", at="vdd=3.7,5.5"),
-    "pin":             Run("pin", at="vdd=3.7,4.6,5.5"),
+    "limit":           Run("limit", at=("vdd=3.7,5.5",)),
+    "pin":             Run("pin", at=("vdd=3.7,4.6,5.5",)),
     "loop_regulation": Run("loop_regulation", ("tt",)),
+    "loop_capacitor":  Run("loop_capacitor", ("tt",), at=("cout=0.47u,1u,10u", "esr=5m"), misses=True),
     "load_step":       Run("load_step", ("tt",)),
     "function":        Run("function", ("tt",)),
     "short_start":     Run("short_start", ("tt",)),
     "load_burst":      Run("load_burst", ("tt",)),
     "psrr":            Run("psrr", ("tt", "ss_hot", "ff_cold"), config=GENERATED),
     "model":           Run("model", ("tt",)),
-    "line_step":       Run("line_step", ("tt", "ss_hot", "ff_cold"), at="vdd=5.5", config=GENERATED),
-    "dropout_recovery": Run("dropout_recovery", ("tt", "ss_hot", "ff_cold"), at="vdd=5.0", config=GENERATED),
+    "line_step":       Run("line_step", ("tt", "ss_hot", "ff_cold"), at=("vdd=5.5",), config=GENERATED),
+    "dropout_recovery": Run("dropout_recovery", ("tt", "ss_hot", "ff_cold"), at=("vdd=5.0",), config=GENERATED),
 }
 
 
@@ -110,17 +112,30 @@ def simulate(name, out):
     corners = run.corners or all_corners()
     command = ["signoff", "sim", run.config, run.bench, "--corner", ",".join(corners),
                "--samples", "0", "-j", "1", "--out", str(out / name)]
-    if run.at:
-        command += ["--at", run.at]
+    for value in run.at:
+        command += ["--at", value]
     log = out / f"{name}.log"
     start = time.monotonic()
     with open(log, "w") as handle:
         code = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT).returncode
     minutes = (time.monotonic() - start) / 60
     print(f"curves: {name:<16} exit {code}  {minutes:5.1f} min  {' '.join(command)}", flush=True)
+    if code != 0 and run.misses and only_misses(log):
+        print(f"curves: {name} missed rows, which signoff/pending lists; drawn as run", flush=True)
+        return
     if code != 0:
         print("\n".join(log.read_text().splitlines()[-15:]), file=sys.stderr)
         raise CurveError(f"run {name} failed, see {log}")
+
+
+def only_misses(log):
+    """True when a run finished and its exit code comes from missed rows alone."""
+    lines = log.read_text().splitlines()
+    rows = [line for line in lines if line.startswith("row ")]
+    trouble = [line for line in lines if line.startswith("Error") or " failed" in line]
+    return (bool(rows) and not trouble and lines[-1].startswith("Not a sign-off")
+            and all(", met " in line or ", missed " in line for line in rows)
+            and any(", missed " in line for line in rows))
 
 
 # ----------------------------------------------------------------------------
@@ -287,7 +302,7 @@ def plot_pin(out, doc):
     run = out / "pin"
     folder = run / "spec" / "pin"
     corners = RUNS["pin"].corners or all_corners()
-    supplies = RUNS["pin"].at.removeprefix("vdd=").split(",")
+    supplies = RUNS["pin"].at[0].removeprefix("vdd=").split(",")
     bounds = row("pin_error")
 
     fig, axes = plt.subplots(2, 2, figsize=SIZE, sharex=True, sharey=True)
@@ -309,21 +324,25 @@ def plot_pin(out, doc):
     save(fig, doc / "pin_corners.png")
 
 
-def plot_loop_regulation(out, doc):
-    run = out / "loop_regulation"
-    folder = run / "spec" / "loop_regulation" / "tt"
-    fig, (magnitude, phase) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
-    for stem, label in (("noload", "no load"), ("load_30ma", "30 mA")):
-        try:
-            freq, gain = loopgain.loop_gain(loopgain.read_run(need(folder / f"{stem}.v.txt")),
-                                            loopgain.read_run(need(folder / f"{stem}.i.txt")))
-            margin, crossover = loopgain.phase_margin(freq, gain)
-        except loopgain.LoopError as err:
-            raise CurveError(str(err)) from err
-        text = f"{label}, {margin:.1f} deg at {crossover / 1e3:.1f} kHz"
-        lines = magnitude.semilogx(freq, 20 * np.log10(np.abs(gain)), label=text)
-        phase.semilogx(freq, np.degrees(np.unwrap(np.angle(gain))), color=lines[0].get_color())
-        magnitude.plot(crossover, 0, "o", color=lines[0].get_color(), markersize=4)
+def loop_trace(folder, stem):
+    """Loop gain of one injection pair, with its margin and crossover."""
+    try:
+        freq, gain = loopgain.loop_gain(loopgain.read_run(need(folder / f"{stem}.v.txt")),
+                                        loopgain.read_run(need(folder / f"{stem}.i.txt")))
+        margin, crossover = loopgain.phase_margin(freq, gain)
+    except loopgain.LoopError as err:
+        raise CurveError(str(err)) from err
+    return freq, gain, margin, crossover
+
+
+def draw_loop(magnitude, phase, freq, gain, crossover, text, **style):
+    lines = magnitude.semilogx(freq, 20 * np.log10(np.abs(gain)), label=text, **style)
+    color = lines[0].get_color()
+    phase.semilogx(freq, np.degrees(np.unwrap(np.angle(gain))), lines[0].get_linestyle(), color=color)
+    magnitude.plot(crossover, 0, "o", color=color, markersize=4)
+
+
+def loop_axes(magnitude, phase, title, legend, fontsize):
     magnitude.axhline(0, color="black", linewidth=0.8)
     phase.axhline(-180, color="black", linewidth=0.8)
     phase.set_xlim(1e-3, 1e8)
@@ -331,12 +350,40 @@ def plot_loop_regulation(out, doc):
     magnitude.set_ylabel("loop gain (dB)")
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
-    magnitude.set_title("Regulation loop gain, I_REXT 20 uA, 1 uF with 20 mOhm")
-    magnitude.legend(fontsize=8, title="load, phase margin at crossover", title_fontsize=8)
+    magnitude.set_title(title)
+    magnitude.legend(fontsize=fontsize, title=legend, title_fontsize=fontsize)
     for axis in (magnitude, phase):
         axis.grid(alpha=0.3, which="both")
+
+
+def plot_loop_regulation(out, doc):
+    run = out / "loop_regulation"
+    folder = run / "spec" / "loop_regulation" / "tt"
+    fig, (magnitude, phase) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
+    for stem, label in (("noload", "no load"), ("load_30ma", "30 mA")):
+        freq, gain, margin, crossover = loop_trace(folder, stem)
+        draw_loop(magnitude, phase, freq, gain, crossover,
+                  f"{label}, {margin:.1f} deg at {crossover / 1e3:.1f} kHz")
+    loop_axes(magnitude, phase, "Regulation loop gain, I_REXT 20 uA, 1 uF with 20 mOhm",
+              "load, phase margin at crossover", 8)
     caption(fig, "tt", source(run), folder)
     save(fig, doc / "loop_regulation_tt.png")
+
+
+def plot_loop_capacitor(out, doc):
+    run = out / "loop_capacitor"
+    fig, (magnitude, phase) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
+    for cout, color in (("0.47u", "tab:red"), ("1u", "tab:blue"), ("10u", "tab:green")):
+        folder = run / "spec" / "loop_capacitor" / f"tt_cout_{cout}_esr_5m"
+        for stem, label, style in (("noload", "no load", "--"), ("load_30ma", "30 mA", "-")):
+            freq, gain, margin, crossover = loop_trace(folder, stem)
+            draw_loop(magnitude, phase, freq, gain, crossover,
+                      f"{cout}F, {label}, {margin:.1f} deg at {crossover / 1e3:.2f} kHz",
+                      linestyle=style, color=color)
+    loop_axes(magnitude, phase, "Regulation loop gain with 0.47, 1 and 10 uF at 5 mOhm, I_REXT 20 uA",
+              "output capacitor, load, phase margin at crossover", 7)
+    caption(fig, "tt", source(run), run / "spec" / "loop_capacitor")
+    save(fig, doc / "loop_capacitor_tt.png")
 
 
 def plot_load_step(out, doc):
@@ -524,6 +571,7 @@ CURVES = {
     "limit":           (["limit"],           plot_limit),
     "pin":             (["pin"],             plot_pin),
     "loop_regulation": (["loop_regulation"], plot_loop_regulation),
+    "loop_capacitor":  (["loop_capacitor"],  plot_loop_capacitor),
     "load_step":       (["load_step"],       plot_load_step),
     "startup":         (["function"],        plot_startup),
     "short":           (["function"],        plot_short),

@@ -131,8 +131,7 @@ worst-corner column gives the value nearest the limit over tt, ss_hot,
 ss_cold and ff_cold. Mismatch rows use 30 fixed-seed samples (100 for the
 spread), at tt unless the row lists its corners. The crossing column gives
 the worst value over the eleven crossings of doc/crossings.rst from `make
-crossings` on commit 99914aa, with the undervoltage lockout and the
-restart repair. Its source is the extraction for the benches that the
+crossings` on commit 816d995, with the soft recovery. Its source is the extraction for the benches that the
 array bears on and the schematic for the others, as the source column says.
 
 | Row | Bench | Limit | tt | Worst corner | Worst crossing | Source of crossing |
@@ -150,37 +149,37 @@ array bears on and the schematic for the others, as the source column says.
 | pin_error | pin | within 15 mV | 0.4328 to 4.018 mV | 4.86 mV (ss_hot vdd=5.5) | 5.35 mV | schematic |
 | pin_error_mismatch | pin | within 15 mV | -3.814 to 6.921 mV | 6.921 mV (tt vdd=5.5 sample 3) |  |  |
 | dropout | dropout | at most 300 mV | 105.3 mV (not judged) | 137.8 mV (ss_hot) | 138.5 mV | extracted |
-| quiescent | quiescent | at most 150 uA | 128.7 uA | judged at tt | 137.5 uA | schematic |
-| pm_regulation | loop_regulation | at least 45 deg | 66.3 to 85.65 deg | 61.85 deg (ss_cold) | 55.0 deg | extracted |
+| quiescent | quiescent | at most 150 uA | 128.7 uA | judged at tt | 138.2 uA | schematic |
+| pm_regulation | loop_regulation | at least 45 deg | 66.3 to 85.65 deg | 61.85 deg (ss_cold) | 55.1 deg | extracted |
 | pm_limit | loop_limit | at least 45 deg | 80.02 to 90.76 deg | 76.42 deg (ff_cold) | 75.0 deg | schematic |
 | pm_buffer | loop_buffer | at least 45 deg | 62.98 to 85.74 deg | 59.59 deg (ff_cold) | 61.1 deg | schematic |
 | pm_replica | loop_replica | at least 45 deg | 91.94 to 113.3 deg | 89.88 deg (ss_hot) | 84.1 deg | extracted |
 | undershoot (stretch) | load_step | at most 60 mV | 14.62 mV | 11.33 to 23.86 mV |  |  |
-| isc_pin_short (own) | limit_pin | 80 to 110 mA, 30 samples | 88.67 to 100.6 mA | 102.5 mA (ff_cold vdd=5.5 sample 3) | 91.7 to 98.9 mA | extracted |
+| isc_pin_short (own) | limit_pin | 80 to 110 mA, 30 samples | 88.67 to 100.6 mA | 102.5 mA (ff_cold vdd=5.5 sample 3) | 91.8 to 98.9 mA | extracted |
 | rdrain_error (own) | dropout | within 20 mV | 0.6233 mV | 1.058 mV (ss_hot) | 1.06 mV | extracted |
 | matching_floor (own) | replica | at most 1.0 V, 30 samples | 0.8114 to 0.8381 V | 0.9715 V (ss_cold sample 14) | 0.988 V | extracted |
 | pm_no_load (own) | loop_regulation | at least 45 deg | 71.61 deg | 67.26 deg (ss_hot) | 57.1 deg | extracted |
 | pm_limit_short_20u (own) | loop_limit | at least 45 deg | 80.44 deg | 76.8 deg (ff_cold) | 79.0 deg | schematic |
 | pm_replica_no_load (own) | loop_replica | at least 45 deg | 96.16 deg | 92.29 deg (ss_hot) | 85.2 deg | extracted |
 | pass_draw (own) | pass_draw | sigma at most 0.5 mV | 0.1599 mV | judged at tt |  |  |
-| burst_dip (own) | load_burst | at most 100 mV | 18.62 to 18.9 mV | 31.61 mV (ss_hot) | 39.9 mV | schematic |
+| burst_dip (own) | load_burst | at most 100 mV | 18.62 to 18.9 mV | 31.61 mV (ss_hot) | 39.7 mV | schematic |
 | pm_push (own) | loop_regulation | at least 45 deg | 63.53 to 83.76 deg | 52.56 deg (ss_cold) | 48.6 deg | extracted |
 | startup_short (own) | short_start | at most 80 mA | 3.995 to 64.43 mA | 65.3 mA (ff_cold) | 65.4 mA | schematic |
 | startup_short_open (own) | short_start | at most 8 mA | 3.995 to 4.137 mA | 4.689 mA (ff_cold) | 4.59 mA | schematic |
-| uvlo_rise (own) | uvlo | 2.9 to 3.6 V | 3.293 V | 3.297 V (ss_cold) | 3.286 to 3.296 V | schematic |
+| uvlo_rise (own) | uvlo | 2.9 to 3.6 V | 3.293 V | 3.297 V (ss_cold) | 3.285 to 3.296 V | schematic |
 | uvlo_fall (own) | uvlo | 2.45 to 3.15 V | 2.76 V | 2.758 V (ss_hot) | 2.757 to 2.760 V | schematic |
 | uvlo_hysteresis (own) | uvlo | at least 0.45 V | 0.5336 V | 0.5318 V (ss_hot) | 0.5276 V | schematic |
 | uvlo_rise_mismatch (own) | uvlo | 2.9 to 3.6 V, 30 samples | 3.276 to 3.315 V | 3.319 V (ss_cold sample 24) |  |  |
 | uvlo_fall_mismatch (own) | uvlo | 2.45 to 3.15 V, 30 samples | 2.744 to 2.776 V | 2.742 V (ss_hot sample 8) |  |  |
 | uvlo_hysteresis_mismatch (own) | uvlo | at least 0.45 V, 30 samples | 0.5308 to 0.5396 V | 0.5276 V (ss_hot sample 25) |  |  |
 | restart_peak (own) | restart | at most 80 mA | 62.93 mA | 63.92 mA (ff_cold) | 63.7 mA | extracted |
-| recovery_overshoot (own) | recovery | at most 33 mV | 2.173 mV | 2.693 mV (ss_hot) | not run | |
-| pm_047u_load (own, pending) | loop_capacitor, 0.47 uF, 5 mOhm | at least 45 deg | 27.14 deg | 17.4 deg (ss_cold) | not run | |
-| pm_047u_no_load (own) | loop_capacitor, 0.47 uF, 5 mOhm | at least 45 deg | 80.19 deg | 77.76 deg (ss_hot) | not run | |
-| pm_047u_push (own, pending) | loop_capacitor, 0.47 uF, 5 mOhm | at least 45 deg | 48.96 deg | 39.64 deg (ss_cold) | not run | |
-| pm_10u_load (own) | loop_capacitor, 10 uF, 5 mOhm | at least 45 deg | 48.42 deg | 45.73 deg (ss_hot) | not run | |
-| pm_10u_no_load (own, pending) | loop_capacitor, 10 uF, 5 mOhm | at least 45 deg | 30.56 deg | 27.29 deg (ss_hot) | not run | |
-| pm_10u_push (own, pending) | loop_capacitor, 10 uF, 5 mOhm | at least 45 deg | 28.87 deg | 25.09 deg (ss_hot) | not run | |
+| recovery_overshoot (own) | recovery | at most 33 mV | 2.173 mV | 2.693 mV (ss_hot) | 12.9 mV | extracted |
+| pm_047u_load (own, pending) | loop_capacitor, 0.47 uF, 5 mOhm | at least 45 deg | 27.14 deg | 17.4 deg (ss_cold) | 10.4 deg | extracted |
+| pm_047u_no_load (own) | loop_capacitor, 0.47 uF, 5 mOhm | at least 45 deg | 80.19 deg | 77.76 deg (ss_hot) | 49.3 deg | extracted |
+| pm_047u_push (own, pending) | loop_capacitor, 0.47 uF, 5 mOhm | at least 45 deg | 48.96 deg | 39.64 deg (ss_cold) | 42.3 deg | extracted |
+| pm_10u_load (own) | loop_capacitor, 10 uF, 5 mOhm | at least 45 deg | 48.42 deg | 45.73 deg (ss_hot) | 33.3 deg (miss) | extracted |
+| pm_10u_no_load (own, pending) | loop_capacitor, 10 uF, 5 mOhm | at least 45 deg | 30.56 deg | 27.29 deg (ss_hot) | 21.3 deg | extracted |
+| pm_10u_push (own, pending) | loop_capacitor, 10 uF, 5 mOhm | at least 45 deg | 28.87 deg | 25.09 deg (ss_hot) | 17.7 deg | extracted |
 | model_sigma (stretch) | model | none | 1.20% predicted | | | |
 | model_sigma_ratio (goal) | model, limit | 0.75 to 1.25 | 0.978 | | | |
 | return_mirror (own) | return_mirror | within 1% | 0.0328 % | 0.08136 % (ff_cold) | | |
@@ -231,14 +230,16 @@ limit and replica benches.
 
 Outside CI, `make crossings` runs each block's shortest bench at the
 crossings of the specification's ranges, on the schematic and then with
-the extracted array, and rewrites doc/crossings.rst (about 21 minutes).
+the extracted array, and rewrites doc/crossings.rst (55 minutes on commit
+816d995, with four of the 8 cores).
 `make curves` runs the benches of the typical curves and redraws them
-(datasheet section 4, about 20 minutes on this machine). `make lockout`
-runs the lockout's cases of the design review (benches lockout_*.sp) at the
-four corners on the schematic and rewrites doc/lockout.rst (about 3
-minutes). `make application` runs every loop at the ends of the stated REXT
+(datasheet section 4, about 35 minutes on this machine, 12 of them for the
+loop gain at three capacitors). `make lockout` runs the lockout's cases of
+the design review (benches lockout_*.sp) at the four corners on the
+schematic and rewrites doc/lockout.rst (about 3 minutes). `make application` runs every loop at the ends of the stated REXT
 pin capacitance and output capacitor ranges at the four corners and rewrites
-doc/application.rst (about 2 hours, most of it on the extracted array), and
+doc/application.rst (34 minutes with JOBS=4, two thirds of it on the
+extracted array), and
 `make layout` redraws the layout and its picture.
 
     make crossings
@@ -253,33 +254,30 @@ doc/failures.rst.
 
 ## 4 Open items
 
-Every row of the specification is met on the extracted array. The own rows
-at 0.47 and 10 uF are not, and signoff/pending lists them with their
-figures, so `signoff run` on the regulator ends SIGNOFF OPEN:
+Every row of the specification is met on the extracted array. Four own
+rows at 0.47 and 10 uF are not, after three recorded attempts, and
+signoff/pending prints them unmet with their best figures, so `signoff run`
+on the regulator ends SIGNOFF OPEN:
 
 - With 0.47 uF the regulation loop keeps 17.4 to 61.6 degrees at 30 mA
-  over the corners, and with 10 uF 27.3 to 40.1 degrees with no load. A
-  load-tracking Rz with a larger Cc met these ends at three corners and
-  was not kept, because the regulator's operating points at ff_cold no
-  longer solved without ngspice's transient fallback and a shallow dropout
-  returned worse (doc/failures.rst, 3.4 to 3.7). The stated output range
-  stays 1 to 2.2 uF (datasheet section 5.4).
+  over the corners, and with 10 uF 27.3 to 40.1 degrees with no load. Two
+  load-tracking Rz met these ends and were not kept: the first because the
+  regulator's operating points at ff_cold no longer solved without
+  ngspice's transient fallback, the second because the MIM bottom plate's
+  capacitance, which the kit's model leaves out, took the margin at
+  0.47 uF to -3.6 degrees at ss_cold (doc/failures.rst, 3.4 to 3.8). The
+  stated output range stays 1 to 2.2 uF (datasheet section 5.4).
+- Over the crossings (`make crossings` on commit 816d995, extracted array)
+  the rows at 0.47 and 10 uF fall to 10.4 degrees at 30 mA with 0.47 uF
+  (fs_cold_5v5) and 17.7 degrees with 5 to 10 uA pushed in and 10 uF
+  (ss_hot_low). pm_10u_load, met at the four corners, misses at five
+  crossings (33.3 degrees at ss_hot_low). Every other row holds at every
+  crossing.
 - A dip of VIN that leaves VOUT within about 170 mV of 3.3 V gets little or
   no help from the soft recovery, and its return overshoots by up to 75 mV
-  at tt, as in release 1 (doc/failures.rst, 6.15).
-- At the crossings the rows at 0.47 and 10 uF fall further, down to 11.3
-  degrees at 30 mA with 0.47 uF (sf_cold_5v5) and 17.7 degrees with 5 to
-  10 uA pushed in and 10 uF (ss_hot_low), and pm_10u_load, met at the four
-  corners, misses there too (33.3 degrees at ss_hot_low). These come from
-  `make crossings` on commit 0689439, stopped before its end: the
-  schematic array ran at all eleven crossings and the extracted array at
-  eight (fs_cold_5v5, fs_hot_3v7 and fs_hot_5v5 not run), so
-  doc/crossings.rst was not rewritten and still gives the run before the
-  soft recovery. recovery_overshoot is at most 13.1 mV over the eleven
-  crossings (ss_hot_low, schematic array), and at fs_cold_5v5 its 0.90 mV
-  was refused as a unit slip, which the bench's as_printed now allows.
-- make application and the typical curves other than the line step and
-  the recovery from dropout were not run again after the soft recovery.
+  at tt, as in release 1 (doc/failures.rst, 6.15). Shorting Cc in dropout
+  cut this to 29.4 mV and was not kept, because the dropout flag then
+  oscillated with VIN held just above dropout (doc/failures.rst, 6.16).
 - A hard short from no-load regulation peaks at up to 155.5 mA (ss_cold)
   for the limit loop's first microseconds before it settles at the limit
   (doc/design_review.rst, section 8), as in release 1.

@@ -251,8 +251,9 @@ def stated(records, lines):
         lines += paragraph(
             "Outside the stated ranges the regulation loop falls below 45 degrees at "
             "the sign-off corners with " + join(beyond) + " on the schematic (section 3.1). "
-            "A 1 uF ceramic can present 0.47 uF at its bias and temperature ends, so these "
-            "margins are open items of the regulator, not only of the board.")
+            "A 1 uF ceramic can present 0.47 uF at its bias and temperature ends, so the "
+            "0.47 and 10 uF ends are open items of the regulator (signoff/pending), not "
+            "only of the board.")
 
     crossing = records["crossing"]
     below = []
@@ -277,8 +278,8 @@ def method(records, lines):
         "scripts/application.py writes the copies to build/application/benches and a "
         "configuration for each set to build/application, from signoff/lulldolimit.toml "
         "and its locked corners, and runs each set through one signoff sim with as many "
-        "simulations at once as make's JOBS gives. Each run's deck, log and loop files are in its own "
-        "folder, named in the tables below.")
+        "simulations at once as make's JOBS gives. Each run's deck, log and loop files "
+        "are in its own folder, named in the tables below.")
     lines += paragraph(
         "The schematic set simulates the pass array as its schematic (one instance of "
         "m = 500) and holds the stated ends, points inside the ranges and points beyond "

@@ -1000,3 +1000,69 @@ its release, start-up on slow and fast ramps, the deep dip and its return
 brown-out restart, the operating point at 5 V, leakage at 125 C, and the
 corners. The proposed fix, a flag that sets near 0 V of gate and holds
 until FB reaches VREFI, is not built.
+
+12 Review of the fold-back circuit, before it is built
+===============================================================================
+
+The fold-back mode of the architecture (section 10.3 there) was described
+as a circuit and reviewed, before any of it was built, from the
+specification, the architecture and the description alone, by a reviewer
+who worked by hand and ran nothing. The circuit puts a new pin FOLD on the
+top cell. It splits P5 of the return mirror into three units, one feeding
+the reference diode and two feeding the tail T of a PMOS pair. One pair
+device returns its share to the reference diode with its gate on a fixed
+knee voltage VK of about 0.38 V, and the other, with its gate on FB,
+diverts it to VSS through a switch that FOLD closes. The table gives each
+finding and the run that will cover it. None has run, because nothing is
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 36 34
+
+   * - Case
+     - Severity
+     - Finding
+     - Fix and run
+   * - Pair in strong inversion
+     - high
+     - A W 4 L 4 pair at 3.5 uA a device is strongly inverted, so its
+       step is a ramp about 0.8 to 1.2 V of FB wide at 20 uA. With FB at
+       0 V a share of 12 to 24% stays on the reference side, and the short
+       current at VOUT 0 V is 44 to 49% of the constant limit at ss_hot,
+       against the bound of 45%.
+     - A wide pair (W/L of 20 to 50 or more) in weak inversion. The
+       fold-back short bench at ss_hot, 20 uA, and the fold-back curve at
+       10 and 20 uA.
+   * - Slope near the open pin
+     - medium
+     - With the pin open the pair's tail is 0.33 uA and the slope is
+       steep enough that R_L x dI/dVOUT exceeds 1 (440 Ohm is bistable).
+       The rows at 0.2 and 1.5 V sit off the slope and cannot show it.
+     - State the bistable band in the datasheet or build the ramp. A
+       transient at the open pin, ff_cold, 440 Ohm and 1 uF, from 0 V and
+       from 3.3 V.
+   * - Headroom at T
+     - medium
+     - With a narrow pair T sits near 2.1 V at 3.7 V, which leaves the
+       cascodes of the two steered units 0.1 to 0.4 V, less with the pair's
+       n-well on VIN.
+     - The pair's n-well on T and a wide pair. Operating points at ss_hot
+       and ss_cold, 3.7 V, 20 uA, both modes, and isc_20u against today.
+   * - Unequal mirror units
+     - low
+     - Three units of a third of P5's width beside P4's full-width units
+       add a width-offset error to the 2 to 1 ratio.
+     - P4 as six units of the same width, common-centroid with P5. The
+       return_mirror row and isc_10u, isc_20u before and after.
+   * - Added bias currents
+     - low
+     - The VK leg and the pull-down's bias are new supply currents.
+     - The quiescent bench with FOLD at VIN.
+
+The reviewer's cases that held were the constant mode with FOLD low,
+B's saturation, regulation with the pair's A device off, start-up into
+110 Ohm at 20 uA and 220 Ohm at 10 uA, the open pin's floor against the
+start keeper's 250 uA hand-over, the limit loop on the ramp at 5 to 20 uA,
+a short with FOLD switched during it, matching of the one-third ratio and
+the load on FB.

@@ -125,7 +125,8 @@ SIGNOFF PASS (36 of 36 rows, both goals and both planted faults). The rows
 from recovery_overshoot down come from the same run of `.ci/run` on a fresh
 clone of commit 764232f with an empty HOME (2026-12-25), with the soft
 recovery, which ends SIGNOFF OPEN: 39 of 43 rows met, the four pending ones
-not, both goals and both planted faults. The datasheet (doc/datasheet.rst,
+not, both goals and both planted faults. The CI runs of commits 2e0dd2d and
+b742f8d, on the same circuit, ended the same way. The datasheet (doc/datasheet.rst,
 section 3) gives that run's figures for every row. The tt column is the typical corner (tt, 5.0 V, 27 C), and the
 worst-corner column gives the value nearest the limit over tt, ss_hot,
 ss_cold and ff_cold. Mismatch rows use 30 fixed-seed samples (100 for the
@@ -206,7 +207,7 @@ The main job draws the pass array, simulates the whole regulator at
 typical in one `signoff sim` call that runs the function, limit, quiescent,
 loop, restart, recovery and model benches side by side on the cores, and prints each
 bench's figures and each row's verdict. It exits non-zero when a bench
-fails. On a fresh clone of commit 764232f with an empty HOME it took 155 s
+fails. On a fresh clone of commit b742f8d with an empty HOME it took 165 s
 on this machine's 8 cores and exited 0 with 19 rows met and 2 stretch rows
 measured (2026-12-25).
 
@@ -215,16 +216,14 @@ measured (2026-12-25).
 The tests are what CI runs: the post-script unit tests, the pass array's
 GDS from layout/pass_array.tcl, `signoff run` on each configuration in
 signoff/ (the regulator, and the drawn array alone), and the pending list.
-The whole of `.ci/run` on a fresh clone of commit 764232f with an empty
-HOME took 1198 s (20.0 minutes) on this machine's 8 cores with nothing else
-running (2026-12-25), within the 30 minutes that CI aims at; the rows at
-0.47 and 10 uF added 8 loop runs to the 966 s of commit bb81e71. A fresh
-clone of commit 0689439, which adds as_printed to the recovery bench, was
-green in 1710 s with `make crossings` running beside it. An earlier
-figure of 2624 s for commit e1a98dc was not reproduced: a fresh clone of
-that commit took 859 s on an idle machine. The longest runs are loop_regulation on the extracted array,
-short_start with its two 10 ms ramps and the 100 mismatch samples of the
-limit and replica benches.
+The whole of `.ci/run` on a fresh clone of commit b742f8d with an empty
+HOME was green in 1660 s (27.7 minutes) on this machine's 8 cores, with one
+other simulation running beside it for its first 10 minutes (2026-12-25),
+within the 30 minutes that CI aims at. The same circuit at commit 764232f
+took 1198 s with nothing else running, and at commit 2e0dd2d 2567 s with
+three other simulations beside it. The longest runs are loop_regulation on
+the extracted array, short_start with its two 10 ms ramps and the 100
+mismatch samples of the limit and replica benches.
 
     make test
 

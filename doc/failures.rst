@@ -195,6 +195,11 @@ gate, and a copy of the pull-down current lowered Rz once the pull-down
 conducted. With the kit's MIM model all six rows at 0.47 and 10 uF were met
 at the four corners (loop_capacitor on the sign-off netlist, at least
 47.9 degrees, with current pushed in at ss_cold and 0.47 uF).
+Its later form, with Cc shorted in dropout and a 20 us filter on the
+triode's gate, kept at least 49.2 degrees over the six rows at the four
+corners, but missed rdrain_error at ss_hot (-539.6 mV against 20 mV)
+because shorting Cc on the dropout bench's slow ramp made the loop
+chatter, and it raised the dropout to 246.6 mV there.
 
 The kit's MIM model carries no capacitance from the bottom plate to the
 substrate. Metal3 over field is 12.4 aF/um2 in the kit's Magic technology

@@ -372,9 +372,10 @@ def plot_loop_regulation(out, doc):
 
 def plot_loop_capacitor(out, doc):
     run = out / "loop_capacitor"
+    capacitors, esr = (value.split("=")[1] for value in RUNS["loop_capacitor"].at)
     fig, (magnitude, phase) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
-    for cout, color in (("0.47u", "tab:red"), ("1u", "tab:blue"), ("10u", "tab:green")):
-        folder = run / "spec" / "loop_capacitor" / f"tt_cout_{cout}_esr_5m"
+    for cout, color in zip(capacitors.split(","), ("tab:red", "tab:blue", "tab:green")):
+        folder = run / "spec" / "loop_capacitor" / f"tt_cout_{cout}_esr_{esr}"
         for stem, label, style in (("noload", "no load", "--"), ("load_30ma", "30 mA", "-")):
             freq, gain, margin, crossover = loop_trace(folder, stem)
             draw_loop(magnitude, phase, freq, gain, crossover,

@@ -472,9 +472,12 @@ The article's regulator is a 0.5 um, 16 V CMOS design for 0.3 A. Four things
 changed on SKY130, and the next list gives each with its reason.
 
 1. The input range is 3.7 to 5.5 V, the range of the 5 V g5v0d10v5 devices.
-   Every headroom case was worked at 3.7 V and -40 C, where the REXT buffer
-   needs VREF plus the follower's VGS plus the mirror's saturation voltage,
-   about 2.7 V.
+   A hard short of the output at 5.5 V pulls the gate of the pull-down XNPO
+   below VSS for the length of the short, and a fast VIN step to 5.5 V lifts
+   the clamp gate above VIN, so a gate oxide then sees more than the
+   devices' 5.5 V. Every headroom case was worked at 3.7 V and -40 C, where
+   the REXT buffer needs VREF plus the follower's VGS plus the mirror's
+   saturation voltage, about 2.7 V.
 2. The current scale is 30 mA with a limit of 3000 x (I_REXT + 1 uA), from
    N = 250 (500 pass units to 2 replica units) and a reference gain of about
    12 (the 2 to 1 return mirror times the 4 to 94 reference mirror). The gain

@@ -689,6 +689,12 @@ output capacitor's range, and later steps of release 2 close them.
        with current pushed in and 0.47 uF (fs_cold_3v7), 21.3 with no
        load and 10 uF, 17.69 pushed in and 33.34 loaded with 10 uF
        (ss_hot_low).
+   * - DR34
+     - low
+     - At VIN 5.5 V an output short pulls XNPO's gate below VSS and a fast
+       VIN step lifts CLG above VIN, past the 5.5 V gate rating.
+     - Datasheet, section 6, item 1.
+     - No bench reads device voltages. Closed.
 
 8 Review of the restart repair
 ===============================================================================

@@ -694,7 +694,7 @@ output capacitor's range, and later steps of release 2 close them.
      - At VIN 5.5 V an output short pulls XNPO's gate below VSS and a fast
        VIN step lifts CLG above VIN, past the 5.5 V gate rating.
      - Datasheet, section 6, item 1.
-     - No bench reads device voltages. Closed.
+     - Circuit unchanged; no bench reads device voltages.
 
 8 Review of the restart repair
 ===============================================================================
